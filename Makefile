@@ -1,0 +1,40 @@
+PYTHON ?= python3
+BUILD := build
+
+.PHONY: all cosim tone test tt signoff clean
+
+all: cosim tone
+
+# logic for d_cosim
+# vlnggen names its library after the first source ending in .v, so the sources are linked under that name
+cosim: $(BUILD)/cosim/element_control_cosim.so
+
+$(BUILD)/cosim/element_control_cosim.so: rtl/element_control_cosim.sv rtl/element_control.sv
+	rm -rf $(BUILD)/cosim
+	mkdir -p $(BUILD)/cosim
+	ln -s ../../rtl/element_control_cosim.sv $(BUILD)/cosim/element_control_cosim.v
+	ln -s ../../rtl/element_control.sv $(BUILD)/cosim/element_control.v
+	cd $(BUILD)/cosim && ngspice vlnggen element_control_cosim.v element_control.v > vlnggen.log 2>&1
+	test -f $@ || { cat $(BUILD)/cosim/vlnggen.log; exit 1; }
+
+# gated 110 ghz tone for the write bench
+tone: $(BUILD)/write/tone.inc
+
+$(BUILD)/write/tone.inc: benches/write_tone.py
+	mkdir -p $(BUILD)/write
+	$(PYTHON) benches/write_tone.py > $@
+
+test:
+	$(PYTHON) -m pytest -q
+
+# main benches at the typical corner, then the table
+tt: all
+	for bench in sparams write vce power noise; do \
+		signoff sim signoff/orastep.toml $$bench --corner tt || exit 1; \
+	done
+
+signoff: all
+	signoff run signoff/orastep.toml
+
+clean:
+	rm -rf $(BUILD)
