@@ -1,9 +1,9 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all cosim tone test tt signoff clean
+.PHONY: all cosim tone vce test tt signoff clean
 
-all: cosim tone
+all: cosim tone vce
 
 # logic for d_cosim
 # vlnggen names its library after the first source ending in .v, so the sources are linked under that name
@@ -22,7 +22,21 @@ tone: $(BUILD)/write/tone.inc
 
 $(BUILD)/write/tone.inc: benches/write_tone.py
 	mkdir -p $(BUILD)/write
-	$(PYTHON) benches/write_tone.py > $@
+	$(PYTHON) benches/write_tone.py > $@.tmp
+	mv $@.tmp $@
+
+# rated tone and the device list for the vce bench
+vce: $(BUILD)/vce/tone.inc $(BUILD)/vce/saves.inc
+
+$(BUILD)/vce/tone.inc: benches/write_tone.py
+	mkdir -p $(BUILD)/vce
+	$(PYTHON) benches/write_tone.py --dbm -15 --loads-ns 10,85,105,125,145,165,185 \
+		--before-ns 1 --after-ns 3 > $@.tmp
+	mv $@.tmp $@
+
+$(BUILD)/vce/saves.inc: benches/hbt_saves.py benches/vce.sp benches/logic.inc cells/*.spice measure/netlist.py
+	mkdir -p $(BUILD)/vce
+	$(PYTHON) benches/hbt_saves.py --saves $@ --script $(BUILD)/vce/vce_max.ngs benches/logic.inc cells/*.spice
 
 test:
 	$(PYTHON) -m pytest -q

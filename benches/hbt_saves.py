@@ -1,0 +1,55 @@
+#!/usr/bin/env python3
+"""Build the vce bench's device list from the cells: a save list and an ngspice script
+that finds the largest collector-emitter voltage of every npn13G2 (generated, not committed).
+"""
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure import MeasureError  # noqa: E402
+from measure.netlist import leaf_instances  # noqa: E402
+
+
+def voltage(net):
+    return "0" if net == "0" else f"v({net})"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--saves", required=True, help="include file with the .save lines")
+    parser.add_argument("--script", required=True, help="ngspice script that prints vce_max_v")
+    parser.add_argument("netlists", nargs="+", help="the bench deck, then every cell file")
+    args = parser.parse_args()
+
+    try:
+        text = "\n".join(Path(name).read_text() for name in args.netlists)
+        devices = leaf_instances(text, ["npn13g2"])
+    except (MeasureError, OSError) as error:
+        sys.exit(f"hbt_saves: {error}")
+    if not devices:
+        sys.exit("hbt_saves: no npn13G2 found")
+
+    nets = sorted({net for _, _, pins in devices for net in (pins[0], pins[2]) if net != "0"})
+    Path(args.saves).write_text("".join(f".save v({net})\n" for net in nets))
+
+    lines = ["*ng_script", "let vce_worst = -1", "set vce_device = none"]
+    for path, _, pins in devices:
+        lines += [
+            f"let vce_this = vecmax({voltage(pins[0])} - {voltage(pins[2])})",
+            "if vce_this > vce_worst",
+            "  let vce_worst = vce_this",
+            f"  set vce_device = {path}",
+            "end",
+        ]
+    lines += [
+        f"echo \"hbt_count = {len(devices)}\"",
+        "echo \"vce_max_v = $&vce_worst\"",
+        "echo \"vce_max_v set by $vce_device\"",
+    ]
+    Path(args.script).write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,25 @@
+orastep noise figure at 110 GHz, four states
+
+.include $ROOT/cells/element.spice
+.include $ROOT/benches/supplies.inc
+.include $ROOT/benches/static_control.inc
+
+* 50 ohm source and the driver's 50 ohm a side
+vin src 0 dc 0 ac 1
+rsrc src rf_in 50
+rload_p load_p 0 50
+rload_n load_n 0 50
+
+.control
+let vddd_level = @vddd_src[dc]
+foreach state 0 1 2 3
+  let sel_level = vddd_level * ($state % 2)
+  let inv_level = vddd_level * floor($state / 2)
+  alter vsel dc = sel_level
+  alter vinv dc = inv_level
+  noise v(load_p, load_n) vin lin 1 110e9 110e9 1
+  set file = noise_state{$state}.txt
+  print all > $file
+end
+.endc
+.end

@@ -1,0 +1,22 @@
+orastep supply power, enabled, state 0
+
+.include $ROOT/cells/element.spice
+.include $ROOT/benches/supplies.inc
+.include $ROOT/benches/static_control.inc
+
+* source and load, no tone
+rsrc rf_in 0 50
+rload_p load_p 0 50
+rload_n load_n 0 50
+
+* 40 ns for the bias and self-heating to settle
+.options method=gear reltol=1e-4
+.control
+save vcc_src#branch vddd_src#branch
+tran 10p 40n 0 50p
+let power = -(@vcc_src[dc] * vcc_src#branch + @vddd_src[dc] * vddd_src#branch)
+meas tran supply_w avg power from=38n to=40n
+let supply_mw = supply_w * 1000
+echo "supply_mw = $&supply_mw"
+.endc
+.end

@@ -1,0 +1,35 @@
+orastep collector-emitter voltage, every state and mode change
+
+.include $ROOT/cells/element.spice
+.include $ROOT/benches/supplies.inc
+.include $ROOT/benches/logic.inc
+.include $ROOT/build/vce/tone.inc
+.include $ROOT/build/vce/saves.inc
+
+* control stimulus, 50 MHz with 50 ps edges through 50 ohm
+* rst_n held low to 20 ns, then writes at 65 (state 0, enable), 85 (1), 105 (3), 125 (2),
+* 145 (0), 165 (enable low) and 185 (enable high), so each bit rises and falls under the tone
+vclk clk_src 0 pulse(0 {vddd} 5n 50p 50p 9.95n 20n)
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 20n 0 20.05n {vddd})
+rrst rst_src rst_n 50
+vstb stb_src 0 pwl(0 0 55n 0 55.05n {vddd})
+rstb stb_src strobe 50
+vd2 d2_src 0 pwl(0 {vddd} 155n {vddd} 155.05n 0 175n 0 175.05n {vddd})
+vd1 d1_src 0 pwl(0 0 95n 0 95.05n {vddd} 135n {vddd} 135.05n 0)
+vd0 d0_src 0 pwl(0 0 75n 0 75.05n {vddd} 115n {vddd} 115.05n 0)
+rd2 d2_src data2 50
+rd1 d1_src data1 50
+rd0 d0_src data0 50
+* address equal to the strap
+raddr3 addr3 0 50
+raddr2 addr2 vddd 50
+raddr1 addr1 0 50
+raddr0 addr0 vddd 50
+
+.options method=gear reltol=1e-4
+.control
+tran 0.3p 190n 0 100p
+source $ROOT/build/vce/vce_max.ngs
+.endc
+.end

@@ -1,0 +1,113 @@
+#!/usr/bin/env python3
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure import MeasureError  # noqa: E402
+from measure.demod import crossing_time, relative_phase  # noqa: E402
+from measure.files import read_real_wrdata  # noqa: E402
+from measure.sparams import wrap_degrees  # noqa: E402
+from measure.worst import pick_worst  # noqa: E402
+
+CARRIER_HZ = 110e9
+NS = 1e-9
+
+# clock edges that take a word, and the state each one loads; None is the foreign address
+LOADS = [(45, 0), (85, 1), (105, 3), (125, 0), (145, 2), (165, None)]
+SETTLE_AT = 1 * NS
+SETTLED_AT = 3 * NS
+BEFORE = 1 * NS
+STATE_TOLERANCE_DEG = 15.0
+
+
+def load_times(time, clock):
+    level = 0.5 * (clock.min() + clock.max())
+    return [crossing_time(time, clock, level, "rising", (edge - 1) * NS) for edge, _ in LOADS]
+
+
+def driver_delay(time, difference, load, before, after):
+    """Clock crossing to the switch driver's output crossing, for a driver that flips at this load."""
+    if (before > 0) == (after > 0):
+        return None
+    direction = "rising" if after > 0 else "falling"
+    return crossing_time(time, difference, 0.0, direction, load) - load
+
+
+def cpu_seconds(folder):
+    log = (folder / "run.log").read_text(errors="replace")
+    match = re.search(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", log)
+    if not match:
+        raise MeasureError("run.log has no transient analysis time")
+    return float(match.group(1))
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
+    if not os.environ.get("SIGNOFF_DIR"):
+        raise MeasureError("SIGNOFF_DIR is not set")
+
+    time, (tone, output, clock, select, invert) = read_real_wrdata(folder / "write_wave.txt", vectors=5)
+    loads = load_times(time, clock)
+
+    def phase(start):
+        return relative_phase(time, output, tone, CARRIER_HZ, start)
+
+    settle = {}
+    settled = {}
+    for (edge, state), load in zip(LOADS, loads):
+        settled[edge] = phase(load + SETTLED_AT)
+        settle[edge] = wrap_degrees(phase(load + SETTLE_AT) - settled[edge])
+
+    # settling of the four state loads after enable
+    state_edges = [edge for edge, state in LOADS[1:] if state is not None]
+    settle_error, settle_edge = pick_worst([(edge, abs(float(settle[edge]))) for edge in state_edges], "max")
+
+    # states against the second state-0 load
+    reference = settled[125]
+    reached = {}
+    for edge, state in LOADS:
+        if state is None or (state == 0 and edge == 125):
+            continue
+        step = float(wrap_degrees(settled[edge] - reference))
+        reached[state] = abs(float(wrap_degrees(step - 90.0 * state))) <= STATE_TOLERANCE_DEG
+        print(f"state_{state}_step_deg = {step:.4g}")
+    states_ok = sum(reached.values())
+
+    # foreign address
+    foreign_load = loads[-1]
+    before = phase(foreign_load - BEFORE)
+    foreign_change = max(abs(float(wrap_degrees(phase(foreign_load + at) - before))) for at in (SETTLE_AT, SETTLED_AT))
+
+    # clock to switch driver
+    delays = []
+    for index in range(1, len(LOADS)):
+        load = loads[index]
+        for name, trace in (("sel", select), ("sw", invert)):
+            ahead = float(trace[time.searchsorted(load - 0.2 * NS)])
+            behind = float(trace[time.searchsorted(load + 2 * NS)])
+            delay = driver_delay(time, trace, load, ahead, behind)
+            if delay is not None:
+                delays.append(((name, LOADS[index][0]), delay))
+    if not delays:
+        raise MeasureError("no switch driver changed state")
+    delay, delay_where = pick_worst(delays, "max")
+
+    print(f"settle_error_deg = {settle_error:.4g}")
+    print(f"states_ok = {states_ok}")
+    print(f"foreign_change_deg = {foreign_change:.4g}")
+    print(f"driver_delay_ns = {delay / NS:.4g}")
+    print(f"accepted_points = {time.size}")
+    print(f"cpu_s = {cpu_seconds(folder):.4g}")
+    print(f"settle_error_deg set by the load at {settle_edge} ns")
+    print(f"driver_delay_ns set by the {delay_where[0]} driver at {delay_where[1]} ns")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, OSError) as error:
+        print(f"write_post: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,42 @@
+#!/usr/bin/env python3
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure import MeasureError  # noqa: E402
+from measure.demod import relative_phase  # noqa: E402
+from measure.files import read_real_wrdata  # noqa: E402
+from measure.sparams import wrap_degrees  # noqa: E402
+from measure.worst import pick_worst  # noqa: E402
+
+CARRIER_HZ = 110e9
+# settled state 0, then 1 ns and 3 ns after the state-1 load at 85 ns
+WINDOWS_NS = (84.0, 86.0, 88.0)
+
+
+def phases(path):
+    time, (tone, output) = read_real_wrdata(path, vectors=2)
+    return {at: relative_phase(time, output, tone, CARRIER_HZ, at * 1e-9) for at in WINDOWS_NS}, time.size
+
+
+def main():
+    if not os.environ.get("SIGNOFF_DIR"):
+        raise MeasureError("SIGNOFF_DIR is not set")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    free, free_points = phases(folder / "step_free.txt")
+    fixed, fixed_points = phases(folder / "step_fixed.txt")
+    difference, where = pick_worst([(at, abs(float(wrap_degrees(free[at] - fixed[at])))) for at in WINDOWS_NS], "max")
+    print(f"step_check_deg = {difference:.4g}")
+    print(f"free_points = {free_points}")
+    print(f"fixed_points = {fixed_points}")
+    print(f"step_check_deg set at {where:g} ns")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, OSError) as error:
+        print(f"write_step_post: {error}", file=sys.stderr)
+        sys.exit(1)

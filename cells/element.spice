@@ -1,0 +1,81 @@
+.subckt element rf_in out_p out_n sel_q invert enable iref vcc vddd gnd
++ l_diff=50p l_gilbert=150p
+
+* supply decoupling
+* 22 pF of mim on the pad node, damped so the bond inductance cannot ring with it
+xc_vcc vcc vcc_damp cap_cmim w=120u l=120u ; 21.6 pF
+xr_vcc_damp vcc_damp gnd gnd rsil w=20u l=2u ; 1 ohm
+xc_vddd vddd vddd_damp cap_cmim w=40u l=40u ; 2.4 pF
+xr_vddd_damp vddd_damp gnd gnd rsil w=10u l=4u ; 3 ohm
+
+* stage supply branches, 100 um of grid each, with their own decoupling
+l_grid_front vcc vcc_front 50p
+xc_front vcc_front front_damp cap_cmim w=36u l=36u ; 2 pF
+xr_front_damp front_damp gnd gnd rsil w=10u l=4u
+l_grid_core vcc vcc_core 50p
+xc_core vcc_core core_damp cap_cmim w=36u l=36u
+xr_core_damp core_damp gnd gnd rsil w=10u l=4u
+l_grid_out vcc vcc_out 50p
+xc_out vcc_out out_damp cap_cmim w=36u l=36u
+xr_out_damp out_damp gnd gnd rsil w=10u l=4u
+
+* bias
+xbias iref enable vddd vcc gnd vb_front vb_balun vb_gilbert vb_switch vcas bias
+c_wire_vb_front vb_front gnd 20f ; wire, 200 um
+c_wire_vb_balun vb_balun gnd 20f
+c_wire_vb_gilbert vb_gilbert gnd 20f
+c_wire_vb_switch vb_switch gnd 20f
+c_wire_vcas vcas gnd 10f
+
+* switch drivers
+xdriver_sel sel_q vddd sel_p sel_n vb_switch vcc gnd switch_driver
+xdriver_invert invert vddd sw_p sw_n vb_switch vcc gnd switch_driver
+c_wire_sel_p sel_p gnd 10f ; wire, 100 um
+c_wire_sel_n sel_n gnd 10f
+c_wire_sw_p sw_p gnd 10f
+c_wire_sw_n sw_n gnd 10f
+
+* input line, 80 um from the pad
+l_wire_in rf_in rf_line 40p
+c_wire_in rf_line gnd 8f
+
+* quadrature and buffers
+xquadrature rf_line quad_i quad_q vb_front gnd rccr_quadrature
+xbuffer_i quad_i col_i vb_front gnd ce_buffer
+xbuffer_q quad_q col_q vb_front gnd ce_buffer
+c_wire_col_i col_i gnd 2f
+c_wire_col_q col_q gnd 2f
+
+* selector
+* the dump current returns through its own resistor and decoupling, away from the balun
+xselector col_i col_q sel_out dump sel_p sel_n quad_selector
+xr_dump vcc_front dump gnd rsil w=10u l=10u ; 7 ohm, 30 mV at 4.5 mA
+xc_dump dump gnd cap_cmim w=26u l=26u ; 1 pF
+c_wire_sel_out sel_out gnd 4f ; wire, 40 um
+
+* balun
+xbalun sel_out balun_ret bal_p bal_n vb_balun balun
+l_wire_ret vcc_front balun_ret 10p
+xc_ret balun_ret gnd cap_cmim w=26u l=26u
+c_wire_bal_p bal_p gnd 4f
+c_wire_bal_n bal_n gnd 4f
+
+* differential buffer and its loads
+xdiff bal_p bal_n diff_p diff_n vcas vcc_core gnd diff_buffer
+xl_diff_p vcc_core diff_p inductor l={l_diff}
+xl_diff_n vcc_core diff_n inductor l={l_diff}
+c_wire_diff_p diff_p gnd 3f
+c_wire_diff_n diff_n gnd 3f
+
+* gilbert cell and its loads
+xgilbert diff_p diff_n gil_p gil_n sw_p sw_n vb_gilbert vcc_core gnd gilbert
+xl_gilbert_p vcc_out gil_p inductor l={l_gilbert}
+xl_gilbert_n vcc_out gil_n inductor l={l_gilbert}
+
+* output lines, 100 um to the pads
+l_wire_out_p gil_p out_p 50p
+l_wire_out_n gil_n out_n 50p
+c_wire_out_p out_p gnd 10f
+c_wire_out_n out_n gnd 10f
+
+.ends element

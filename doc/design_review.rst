@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan of the element was reviewed before any circuit was drawn, by reading and hand
+calculation only. Every failing case below was worked through the plan, and the plan was changed
+to carry each fix before design started. No limit of the specification was eased. Two further
+cases came from a second reading of the plan and are entered at the end of the table.
+
+The last column names the test or run that covers each case. A run that exists now is named by
+its bench in ``signoff/orastep.toml``; one that comes with later work says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A selector that isolates the unselected path by only 20 dB moves states 0 and 1 in
+       opposite directions and costs about 11 degrees on the 90 degree step, 8 degrees RMS on
+       its own.
+     - serious
+     - Isolation of 29 dB or more is the selector's aim at every corner from 105 to 115 GHz.
+       The dump collectors return to their own decoupled node, and each select line has a
+       series trap that grounds it at 110 GHz.
+     - The ``quad_selector`` bench prints selected and leaking gain in both states and the
+       worst isolation, at every corner. ``sparams`` (``phase_rms_deg``, ``gain_rms_db``) at
+       every corner.
+   * - R2
+     - With enable low, or under reset, the stage currents stop and the middle node of each
+       stack floats up, so a lower device can see most of the supply at 2.625 V and 85 C.
+     - serious
+     - Enable low shares the reference current with an eight-times copy of the bias master,
+       which leaves every stage near 11% of its current. The switch drivers and the cascode
+       divider are not switched by enable, so every top base stays at its level.
+     - The ``vce`` bench runs the reset state, enable low and an enable low, high sequence at
+       2.625 V and 85 C for every process corner, and names the device that sets
+       ``vce_max_v``.
+   * - R3
+     - A source with a 0 V port pulls the DC-coupled RC arm, and with it the I buffer's base,
+       towards ground.
+     - serious
+     - A 0.6 pF cap_cmim blocks DC at rf_in inside ``rccr_quadrature``, and both arms are
+       biased from ``vb_in`` through equal rppd resistors.
+     - ``sparams`` with its 50 ohm ports attached, at every corner (``gain_min_db``,
+       ``s11_max_db``); the ``front`` bench prints both buffers' currents with the port on.
+   * - R4
+     - The Gilbert cell and the differential buffer had no supply pin, so their resistive
+       loads and dividers had no DC source.
+     - moderate
+     - Both cells have a vcc pin. Their inductive loads sit in ``element.spice``, outside
+       the cells that will be drawn.
+     - The ``back`` bench prints every branch current at the corner. LVS of the drawn cells
+       comes with the layout.
+   * - R5
+     - At -10 dBm the output current exceeds a 2 mA quad pair, so the quad cuts off every
+       cycle and the figures are read on a clipped waveform.
+     - moderate
+     - Nominal carrier -25 dBm in the write bench, rated maximum -15 dBm in the vce bench,
+       quad pairs at 2 x 3 mA.
+     - ``write`` and ``vce`` run at those levels. The input compression sweep is not built
+       yet and stands in ``signoff/pending``.
+   * - R6
+     - XSPICE bridges default to 1 ns delays and 0.1/0.9 thresholds, so the load would land
+       about 1.8 ns after the clock.
+     - serious
+     - Every adc bridge has 1 ps delays and thresholds at 0.45 and 0.55 of vddd, and every dac
+       bridge a 50 ps edge.
+     - ``write`` prints ``driver_delay_ns``, the worst clock to switch driver delay, beside
+       ``settle_error_deg``.
+   * - R7
+     - A strong tone switched on just before the load shifts bias and self-heating, which
+       reads as settling error, and the state-0 reference came from the enable write.
+     - moderate
+     - -25 dBm from 2 ns before each load, 40 ns after the enable write, states judged against
+       the second state-0 load, and a final write to a foreign address.
+     - ``write`` prints ``foreign_change_deg`` at every corner.
+   * - R8
+     - ngspice holds one maximum step for the whole transient, so 0.3 ps over the full span
+       is about 400,000 steps.
+     - moderate
+     - The maximum step is large, and the tone is a set of PWL sources with a vertex every
+       0.3 ps inside their windows only.
+     - ``write`` prints ``accepted_points`` and ``cpu_s``. The check of one window against a
+       fixed 0.3 ps step is not built yet and stands in ``signoff/pending``.
+   * - R9
+     - At ss_hot the gm stages lose about 2.3 dB each against tt, twice the plan's first
+       allowance, which puts the lowest state near the -2 dB limit.
+     - serious
+     - Budgets restated per stage, typical transducer gain target +8 dB, current allowed to
+       grow to 42 mA.
+     - Block gain table at tt and ss_hot in the block gain note, from the ``front``,
+       ``back`` and ``quad_selector`` benches; ``sparams`` ``gain_min_db`` at every corner.
+   * - R10
+     - Phase allowances added per state with aligned signs give 7.8 degrees RMS, against the
+       6.5 degrees of a root-sum-square.
+     - moderate
+     - Budgets per state with aligned signs, RMS over N = 4 as the ``sparams`` figure takes
+       it.
+     - ``sparams`` prints the phase error of every state. The model bench's per-state errors
+       come with the model.
+   * - S1
+     - Rollett K from the input to the differential output cannot see a common-mode
+       instability: the conducting quad devices share one switch line, and their common-mode
+       currents see the driver.
+     - serious
+     - K and the magnitude of delta are taken on both the differential and the common-mode
+       two-port of the same 3-port, and ``k_min`` and ``delta_max`` report the worse mode.
+     - ``sparams`` prints ``k_min_dd``, ``k_min_cc``, ``delta_max_dd`` and ``delta_max_cc``
+       with the mode and state that set the figures; a test feeds a network whose
+       common-mode K is the worse one.
+   * - S2
+     - A phase write at 2.625 V and 85 C moves a switch base through mid-swing, which lowers
+       the common emitter and raises VCE at every write, so a bench of static states reads
+       low.
+     - moderate
+     - The vce transient writes 0, 1, 3, 2, 0, so each bit rises and falls under the
+       -15 dBm tone, and the worst includes those moments.
+     - ``vce`` at every process corner at 2.625 V and 85 C.
