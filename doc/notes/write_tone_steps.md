@@ -1,0 +1,20 @@
+# Tone of the write bench
+
+## Cause
+
+The plan made the 110 GHz tone a PWL source with a vertex every 0.3 ps inside its windows, so that the vertices would force fine steps there and only there. In ngspice every PWL vertex is a breakpoint, and the step after a breakpoint is first order and cut to a tenth of the distance to the next one. The write bench at tt took 570,000 accepted points and 9.5 minutes, and its transient file had two equal time points, which the measurement code refuses.
+
+The accuracy was worse than the step count suggests. Run to 89 ns at tt, the output phase against the tone read 2.3 degrees away from a run with a fixed 0.3 ps maximum step, at each of 84, 86 and 88 ns.
+
+| Tone (run to 89 ns at tt) | Accepted points | CPU | Phase at 84, 86, 88 ns (deg) |
+|---|---|---|---|
+| PWL, vertex every 0.3 ps | 189,730 | 218 s | 157.82, -111.05, -111.23 |
+| gated sine, free step | 77,956 | 113 s | 155.47, -113.16, -113.35 |
+| gated sine, 0.3 ps maximum step | 336,660 | 397 s | 155.45, -113.16, -113.33 |
+| gated sine, free step, trtol 7 | 39,619 | 74 s | 148.69, -119.52, -119.70 |
+
+## Fix
+
+The tone is a behavioural source, the sine times a PWL gate whose only vertices are the ends of the 0.3 ns ramps. The sine is evaluated at every time point, the maximum step stays at 100 ps, and the circuit's own truncation error sets the fine steps inside the windows, where the tone moves every node. Outside the windows the steps are long. The default trtol that ngspice sets with XSPICE devices present (1) is kept, because trtol 7 moved the phase by 7 degrees.
+
+The write_step bench repeats this comparison on every run: the state-0 and state-1 windows of the write bench are run with the free step and with a 0.3 ps maximum step, and step_check_deg is the largest phase difference between the two.
