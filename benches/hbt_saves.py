@@ -38,6 +38,9 @@ def main():
     for path, _, pins in devices:
         lines += [
             f"let vce_this = vecmax({voltage(pins[0])} - {voltage(pins[2])})",
+            "if vce_this > 1.3",
+            f"  echo \"above 1.3 V: {path} $&vce_this\"",
+            "end",
             "if vce_this > vce_worst",
             "  let vce_worst = vce_this",
             f"  set vce_device = {path}",

@@ -9,10 +9,10 @@ alogic [d_clk d_rst_n d_strobe d_addr3 d_addr2 d_addr1 d_addr0 d_id3 d_id2 d_id1
 abridge_out [d_phase1 d_phase0 d_enable] [reg_phase1 reg_phase0 reg_enable] dac_vddd
 .model dac_vddd dac_bridge(out_low=0 out_high={vddd} t_rise=50p t_fall=50p)
 
-* kit output buffers
+* kit output cells, the enable one inverting
 xbuf_invert invert reg_phase1 vddd 0 sg13g2_buf_2
 xbuf_sel_q sel_q reg_phase0 vddd 0 sg13g2_buf_2
-xbuf_enable enable reg_enable vddd 0 sg13g2_buf_2
+xinv_enable enable_n reg_enable vddd 0 sg13g2_inv_2
 
 * strap address 5
 rid3 id3 0 50
@@ -28,4 +28,4 @@ rload_p load_p 0 50
 rload_n load_n 0 50
 
 * the element
-xdut rf_in out_p out_n sel_q invert enable iref vcc vddd 0 element
+xdut rf_in out_p out_n sel_q invert enable_n iref vcc vddd 0 element

@@ -2,6 +2,7 @@ orastep noise figure at 110 GHz, four states
 
 .include $ROOT/cells/element.spice
 .include $ROOT/benches/supplies.inc
+.include $ROOT/benches/nodeset.inc
 .include $ROOT/benches/static_control.inc
 
 * 50 ohm source and the driver's 50 ohm a side

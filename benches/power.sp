@@ -2,6 +2,7 @@ orastep supply power, enabled, state 0
 
 .include $ROOT/cells/element.spice
 .include $ROOT/benches/supplies.inc
+.include $ROOT/benches/nodeset.inc
 .include $ROOT/benches/static_control.inc
 
 * source and load, no tone

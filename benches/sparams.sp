@@ -2,6 +2,7 @@ orastep s-parameters, four states
 
 .include $ROOT/cells/element.spice
 .include $ROOT/benches/supplies.inc
+.include $ROOT/benches/nodeset.inc
 .include $ROOT/benches/static_control.inc
 
 * ports: rf input, and the driver input behind its dc blocks

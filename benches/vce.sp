@@ -2,6 +2,7 @@ orastep collector-emitter voltage, every state and mode change
 
 .include $ROOT/cells/element.spice
 .include $ROOT/benches/supplies.inc
+.include $ROOT/benches/nodeset.inc
 .include $ROOT/benches/logic.inc
 .include $ROOT/build/vce/tone.inc
 .include $ROOT/build/vce/saves.inc

@@ -2,6 +2,7 @@ orastep whole-circuit write
 
 .include $ROOT/cells/element.spice
 .include $ROOT/benches/supplies.inc
+.include $ROOT/benches/nodeset.inc
 .include $ROOT/build/write/tone.inc
 .include $ROOT/benches/write_stimulus.inc
 .include $ROOT/benches/logic.inc

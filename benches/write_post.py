@@ -65,13 +65,14 @@ def main():
     state_edges = [edge for edge, state in LOADS[1:] if state is not None]
     settle_error, settle_edge = pick_worst([(edge, abs(float(settle[edge]))) for edge in state_edges], "max")
 
-    # states against the second state-0 load
+    # states against the second state-0 load; state 0 itself is the enable write's state,
+    # read 39 ns after it, just before the state-1 load, once the bias has settled
     reference = settled[125]
+    measured = {state: settled[edge] for edge, state in LOADS[1:] if state not in (None, 0)}
+    measured[0] = phase(loads[1] - BEFORE)
     reached = {}
-    for edge, state in LOADS:
-        if state is None or (state == 0 and edge == 125):
-            continue
-        step = float(wrap_degrees(settled[edge] - reference))
+    for state in sorted(measured):
+        step = float(wrap_degrees(measured[state] - reference))
         reached[state] = abs(float(wrap_degrees(step - 90.0 * state))) <= STATE_TOLERANCE_DEG
         print(f"state_{state}_step_deg = {step:.4g}")
     states_ok = sum(reached.values())

@@ -1,18 +1,37 @@
-orastep write, step control against a fixed 0.3 ps step
+orastep write step control, free step against a fixed 0.3 ps step
 
 .include $ROOT/cells/element.spice
 .include $ROOT/benches/supplies.inc
-.include $ROOT/build/write/tone.inc
-.include $ROOT/benches/write_stimulus.inc
-.include $ROOT/benches/logic.inc
+.include $ROOT/benches/nodeset.inc
 
-* the state-1 window of the write bench, run as the write bench runs it and with a fixed step
+* -25 dBm tone from 2 to 8.5 ns
+vtone_gate tone_gate 0 pwl(0 0 2n 0 2.3n 1 8.2n 1 8.5n 0)
+btone tone_emf 0 v = 35.566m * v(tone_gate) * sin(6.911503837898e+11 * time)
+rsrc tone_emf rf_in 50
+
+* enabled from the start, state 0 to state 1 at 5 ns, through the kit buffers
+vsel sel_src 0 pwl(0 0 5n 0 5.05n {vddd})
+vinv inv_src 0 0
+ven en_src 0 {vddd}
+xbuf_sel_q sel_q sel_src vddd 0 sg13g2_buf_2
+xbuf_invert invert inv_src vddd 0 sg13g2_buf_2
+xinv_enable enable_n en_src vddd 0 sg13g2_inv_2
+
+* driver load
+xc_load_p out_p load_p cap_cmim w=40u l=40u
+xc_load_n out_n load_n cap_cmim w=40u l=40u
+rload_p load_p 0 50
+rload_n load_n 0 50
+
+xdut rf_in out_p out_n sel_q invert enable_n iref vcc vddd 0 element
+
 .options method=gear reltol=1e-4
 .control
 save v(tone_emf) v(out_p) v(out_n)
-tran 0.3p 89n 0 100p
+tran 0.3p 8.5n 0 100p
 wrdata step_free.txt v(tone_emf) v(out_p,out_n)
-tran 0.3p 89n 0 0.3p
+reset
+tran 0.3p 8.5n 0 0.3p
 wrdata step_fixed.txt v(tone_emf) v(out_p,out_n)
 .endc
 .end

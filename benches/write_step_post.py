@@ -12,8 +12,8 @@ from measure.sparams import wrap_degrees  # noqa: E402
 from measure.worst import pick_worst  # noqa: E402
 
 CARRIER_HZ = 110e9
-# settled state 0, then 1 ns and 3 ns after the state-1 load at 85 ns
-WINDOWS_NS = (84.0, 86.0, 88.0)
+# state 0 before the select input moves at 5 ns, then 1 ns and 3 ns after it
+WINDOWS_NS = (4.0, 6.0, 8.0)
 
 
 def phases(path):

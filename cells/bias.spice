@@ -1,12 +1,14 @@
-.subckt bias iref enable vddd vcc gnd vb_front vb_balun vb_gilbert vb_switch vcas
+.subckt bias iref enable_n vcc gnd vb_front vb_balun vb_gilbert vb_switch vcas
 
 * master and beta helper
 * the master is one emitter of the differential buffer's pair with eight times its shared
 * tail resistor, so bline is that pair's bias; the other stages take taps of a chain below it
-xq_master iref bline_base master_e gnd npn13G2 Nx=1 ; 1.125 mA from iref
+xr_master_c iref master_c gnd rppd w=2u l=3.6u ; 500 ohm, so the master's vce stays under 1.3 V
+xq_master master_c bline_base master_e gnd npn13G2 Nx=1 ; 1.125 mA from iref
 xr_master master_e gnd gnd rsil w=1.25u l=31.5u ; 180 ohm, 0.2 V
 xr_master_base bline bline_base gnd rppd w=1u l=3.5u ; base-current match of the diff pair
-xq_helper vcc iref bline gnd npn13G2 Nx=1
+xq_helper helper_c iref bline gnd npn13G2 Nx=1
+xq_helper_drop vcc vcc helper_c gnd npn13G2 Nx=8 ; one vbe off the helper's collector keeps its vce under 1.3 V
 xc_bline bline gnd cap_cmim w=20u l=20u
 
 * tap chain
@@ -20,27 +22,13 @@ xc_tap_gilbert tap_gilbert gnd cap_cmim w=10u l=10u
 xc_tap_front tap_front gnd cap_cmim w=10u l=10u
 
 * disable
-* enable low switches in a copy of the master eight times its size, which shares iref with it
-* and leaves every stage near 11% of its current, so no stack's middle node floats up towards vcc
-xq_share iref bline_base share_e gnd npn13G2 Nx=8 ; takes 8/9 of iref while disabled
+* enable_n high switches in a copy of the master eight times its size, which shares iref with
+* it and leaves every stage at a fraction of its current, so no stack's middle node floats up
+* towards vcc
+xq_share master_c bline_base share_e gnd npn13G2 Nx=8 ; takes most of iref while disabled
 xr_share share_e share_sw gnd rsil w=10u l=30u
 xq_share_sw share_sw share_b gnd gnd npn13G2 Nx=4
-
-* enable decoder
-* a pair with a resistive tail, so no device saturates and nothing depends on the bias it gates;
-* inputs shifted up from vcc as in the switch drivers
-xr_en_top vcc en_a gnd rppd w=1u l=12.4u ; 3.2 kohm, weight 0.62 of vcc
-xr_en_in enable en_a gnd rppd w=1u l=30.8u ; 8 kohm, weight 0.25 of enable
-xr_en_bot en_a gnd gnd rppd w=1u l=59.2u ; 15.4 kohm
-xr_en_ref_top vcc en_r gnd rppd w=1u l=12.4u
-xr_en_ref_vddd vddd en_r gnd rppd w=1u l=61.5u ; 16 kohm, weight 0.125 of vddd, mid-swing
-xr_en_ref_bot en_r gnd gnd rppd w=1u l=30.2u ; 7.84 kohm
-xq_en dec en_a en_tail gnd npn13G2 Nx=1
-xq_en_ref vcc en_r en_tail gnd npn13G2 Nx=1
-xr_en_tail en_tail gnd gnd rppd w=1u l=15.3u ; 4 kohm, about 0.25 mA
-xr_dec vcc dec gnd rppd w=1u l=12.6u ; 3.3 kohm, 0.85 V below vcc when enabled
-xr_dec_top dec share_b gnd rppd w=1u l=250u ; 64 kohm
-xr_dec_bot share_b gnd gnd rppd w=1u l=140u ; 36 kohm, 0.36 of dec, light saturation only
+xr_share_b enable_n share_b gnd rppd w=1u l=250u ; 65 kohm, a few microamps, so the switch only just saturates
 
 * stage outputs
 xr_front tap_front vb_front gnd rppd w=2u l=1.4u ; 200 ohm
@@ -49,9 +37,9 @@ xr_gilbert tap_gilbert vb_gilbert gnd rppd w=2u l=1.4u
 xr_switch tap_front vb_switch gnd rppd w=1u l=7.4u ; 2 kohm
 
 * cascode level
-* a divider that enable does not switch, 0.81 vcc like the switch drivers' idle level
+* a divider that enable does not switch, 0.83 vcc like the switch drivers' idle level
 xr_cas_top vcc vcas gnd rppd w=1u l=7.5u ; 2 kohm
-xr_cas_bot vcas gnd gnd rppd w=1u l=33u ; 8.5 kohm
+xr_cas_bot vcas gnd gnd rppd w=1u l=37.8u ; 9.8 kohm
 xc_cas vcas gnd cap_cmim w=10u l=10u
 
 .ends bias

@@ -11,8 +11,8 @@ xq4 out_n vcas col_n gnd npn13G2 Nx=4
 xcb vcas gnd cap_cmim w=16u l=16u ; base bypass, 0.4 pF
 
 * output shunts
-xrsh_p vcc out_p gnd rppd w=1u l=7.42u ; 2 k, cancels the cascode's negative output conductance near 70 ghz
-xrsh_n vcc out_n gnd rppd w=1u l=7.42u
+xrsh_p vcc out_p gnd rppd w=4u l=1.25u ; 100 ohm, sets the gain and damps the cascode's negative output conductance near 70 ghz
+xrsh_n vcc out_n gnd rppd w=4u l=1.25u
 
 * wire
 cw1 in_p gnd 3f ; wire

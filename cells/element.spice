@@ -1,4 +1,4 @@
-.subckt element rf_in out_p out_n sel_q invert enable iref vcc vddd gnd
+.subckt element rf_in out_p out_n sel_q invert enable_n iref vcc vddd gnd
 + l_diff=50p l_gilbert=150p
 
 * supply decoupling
@@ -20,7 +20,7 @@ xc_out vcc_out out_damp cap_cmim w=36u l=36u
 xr_out_damp out_damp gnd gnd rsil w=10u l=4u
 
 * bias
-xbias iref enable vddd vcc gnd vb_front vb_balun vb_gilbert vb_switch vcas bias
+xbias iref enable_n vcc gnd vb_front vb_balun vb_gilbert vb_switch vcas bias
 c_wire_vb_front vb_front gnd 20f ; wire, 200 um
 c_wire_vb_balun vb_balun gnd 20f
 c_wire_vb_gilbert vb_gilbert gnd 20f

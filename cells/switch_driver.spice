@@ -18,11 +18,11 @@ xq_tail tail ibias tail_e gnd npn13G2 Nx=1 ; 0.5 mA, 0.3 V across 600 ohm
 xr_tail tail_e gnd gnd rsil w=2u l=35.6u ; 128 ohm
 
 * output levels
-* idle level 0.81 vcc from 600 ohm, the pulled side 0.3 V lower
-* 0.81 vcc splits the supply evenly between each stack's two devices at 2.625 V and 85 C
-xr_p_top vcc out_p gnd rppd w=2u l=5.5u ; 740 ohm
-xr_p_bot out_p gnd gnd rppd w=1u l=12u ; 3.16 kohm
-xr_n_top vcc out_n gnd rppd w=2u l=5.5u
-xr_n_bot out_n gnd gnd rppd w=1u l=12u
+* idle level 0.83 vcc from 600 ohm, the pulled side 0.3 V lower
+* 0.83 vcc leaves the top device of each stack room for the rated tone at 2.625 V and 85 C
+xr_p_top vcc out_p gnd rppd w=2u l=5.34u ; 723 ohm
+xr_p_bot out_p gnd gnd rppd w=1u l=13.5u ; 3.53 kohm
+xr_n_top vcc out_n gnd rppd w=2u l=5.34u
+xr_n_bot out_n gnd gnd rppd w=1u l=13.5u
 
 .ends switch_driver

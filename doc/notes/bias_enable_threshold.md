@@ -6,4 +6,4 @@ The enable input reached the inverter base through a 10 kohm and 20 kohm divider
 
 ## Fix
 
-The lower resistor is 60 kohm, so the base sees 86% of the logic level (0.93 V at 1.08 V). The stage currents at ss_cold are back within 3% of tt.
+The lower resistor became 60 kohm, so the base saw 86% of the logic level (0.93 V at 1.08 V), and the stage currents at ss_cold came back within 3% of tt. The inverter was later removed altogether, for the reason in the note on the bias disable.

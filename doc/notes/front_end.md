@@ -81,4 +81,4 @@ Operating points of the front bench, in volts. The select levels are those above
 | ff_cold, enabled | 1.14 | 1.44 | 1.43 |
 | ff_hot, standby | 1.36 | 1.26 | 1.26 |
 
-Every device stays under the specification's 1.5 V at 2.625 V and 85 C, and the buffers keep 0.91 V at ss_cold. The selector devices sit above the planned 1.3 V DC, because the on level of 0.78 vcc leaves the common-base stage most of the supply. At -15 dBm the load swings about 0.1 V peak at ff_hot, so the out devices reach about 1.47 V. An on level of 0.82 vcc was run as well: at ff_hot the selector drops to 1.27 V and the buffers rise to 1.30 V, at ss_cold the buffers keep 1.00 V, and in standby the buffers rise to 1.47 V. A lower level in standby would remove that rise.
+Every device stays under the specification's 1.5 V at 2.625 V and 85 C, and the buffers keep 0.91 V at ss_cold. The selector devices sit above the planned 1.3 V DC, because the on level of 0.78 vcc leaves the common-base stage most of the supply. At -15 dBm the load swings about 0.1 V peak at ff_hot, so the out devices reach about 1.47 V. An on level of 0.82 vcc was run as well: at ff_hot the selector drops to 1.27 V and the buffers rise to 1.30 V, at ss_cold the buffers keep 1.00 V, and in standby the buffers rise to 1.47 V. A lower level in standby would remove that rise. The element now uses 0.81 vcc (see the note on switch levels); its vce bench holds the result with the rated tone on.

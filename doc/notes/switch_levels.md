@@ -6,4 +6,4 @@ The switch drivers first parked their high level at 0.78 of vcc. The selector, t
 
 ## Fix
 
-The drivers' output dividers and the cascode divider in the bias block now give 0.81 of vcc. That splits the supply about evenly between the two devices of each stack at 2.625 V and 85 C, and the devices under them still keep more than 0.7 V at ss_cold. The vce bench holds the result to the 1.5 V limit of the specification.
+The drivers' output dividers and the cascode divider in the bias block first moved to 0.81 of vcc, and later to 0.83 (see the note on collector swing under the rated tone). That splits the supply about evenly between the two devices of each stack at 2.625 V and 85 C, and the devices under them still keep more than 0.7 V at ss_cold. The vce bench holds the result to the 1.5 V limit of the specification.
