@@ -27,11 +27,22 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     free, free_points = phases(folder / "step_free.txt")
     fixed, fixed_points = phases(folder / "step_fixed.txt")
-    difference, where = pick_worst([(at, abs(float(wrap_degrees(free[at] - fixed[at])))) for at in WINDOWS_NS], "max")
+
+    # the write bench reads phase differences, a state step and a settling change, so those
+    # are compared; the absolute phase carries the integration's dispersion in both runs
+    before, early, late = WINDOWS_NS
+    compared = {
+        "state step": (free[early] - free[before], fixed[early] - fixed[before]),
+        "settling": (free[late] - free[early], fixed[late] - fixed[early]),
+    }
+    difference, where = pick_worst(
+        [(name, abs(float(wrap_degrees(a - b)))) for name, (a, b) in compared.items()], "max")
+    offset = max(abs(float(wrap_degrees(free[at] - fixed[at]))) for at in WINDOWS_NS)
     print(f"step_check_deg = {difference:.4g}")
+    print(f"absolute_offset_deg = {offset:.4g}")
     print(f"free_points = {free_points}")
     print(f"fixed_points = {fixed_points}")
-    print(f"step_check_deg set at {where:g} ns")
+    print(f"step_check_deg set by the {where}")
 
 
 if __name__ == "__main__":

@@ -15,7 +15,10 @@ xr_front_damp front_damp gnd gnd rsil w=10u l=4u
 l_grid_core vcc vcc_core 50p
 xc_core vcc_core core_damp cap_cmim w=36u l=36u
 xr_core_damp core_damp gnd gnd rsil w=10u l=4u
-l_grid_out vcc vcc_out 50p
+* the output branch feeds the quad through 25 ohm, which takes 0.2 V of DC off the quad so
+* that its off devices stay under 1.5 V with the rated tone in the crossed state
+l_grid_out vcc out_feed 50p
+xr_out_feed out_feed vcc_out gnd rsil w=20u l=71u ; 25 ohm at 8 mA
 xc_out vcc_out out_damp cap_cmim w=36u l=36u
 xr_out_damp out_damp gnd gnd rsil w=10u l=4u
 
@@ -47,15 +50,17 @@ c_wire_col_i col_i gnd 2f
 c_wire_col_q col_q gnd 2f
 
 * selector
-* the dump current returns through its own resistor and decoupling, away from the balun
+* the dump current returns through its own resistor and decoupling, away from the balun;
+* both collector feeds drop 0.13 V, so the selector keeps room for the rated tone
 xselector col_i col_q sel_out dump sel_p sel_n quad_selector
-xr_dump vcc_front dump gnd rsil w=10u l=10u ; 7 ohm, 30 mV at 4.5 mA
+xr_dump vcc_front dump gnd rsil w=10u l=42u ; 30 ohm at 4.5 mA
 xc_dump dump gnd cap_cmim w=26u l=26u ; 1 pF
 c_wire_sel_out sel_out gnd 4f ; wire, 40 um
 
 * balun
 xbalun sel_out balun_ret bal_p bal_n vb_balun balun
-l_wire_ret vcc_front balun_ret 10p
+l_wire_ret vcc_front ret_feed 10p
+xr_ret ret_feed balun_ret gnd rsil w=10u l=42u ; 30 ohm at 4.5 mA
 xc_ret balun_ret gnd cap_cmim w=26u l=26u
 c_wire_bal_p bal_p gnd 4f
 c_wire_bal_n bal_n gnd 4f

@@ -27,13 +27,13 @@ xcc_p col_p quad_a cap_cmim w=18u l=18u ; 0.5 pF
 xcc_n col_n quad_b cap_cmim w=18u l=18u
 
 * quad sinks
-xq6 quad_a vb sink_a gnd npn13G2 Nx=3 ; 3 mA
-xq7 quad_b vb sink_b gnd npn13G2 Nx=3
-xrs_a sink_a gnd gnd rsil w=4u l=27.3u ; 50 ohm, 0.15 V
-xrs_b sink_b gnd gnd rsil w=4u l=27.3u
+xq6 quad_a vb sink_a gnd npn13G2 Nx=4 ; 4 mA, so the rated tone does not cut the quad off
+xq7 quad_b vb sink_b gnd npn13G2 Nx=4
+xrs_a sink_a gnd gnd rsil w=5.33u l=27.3u ; 37.5 ohm, 0.15 V
+xrs_b sink_b gnd gnd rsil w=5.33u l=27.3u
 
 * switching quad
-xq8 out_p sw_n quad_a gnd npn13G2 Nx=2 ; 3 mA when on
+xq8 out_p sw_n quad_a gnd npn13G2 Nx=2 ; 4 mA when on
 xq9 out_n sw_p quad_a gnd npn13G2 Nx=2
 xq10 out_n sw_n quad_b gnd npn13G2 Nx=2
 xq11 out_p sw_p quad_b gnd npn13G2 Nx=2

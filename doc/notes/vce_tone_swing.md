@@ -6,4 +6,12 @@ The first vce run (tt process at 2.625 V and 85 C, -15 dBm tone, every state and
 
 ## Fix
 
-The differential buffer's output shunts went from 2 kohm to 100 ohm, which takes 5 dB off the element (14.2 dB at tt, 2.0 dB at ss_hot against the -2 dB limit) and halves the swing into the Gilbert cell. The switch drivers' idle level and vcas went from 0.81 to 0.83 of vcc, which moves 50 mV of DC from each top device to the device under it.
+The fix took three steps, each run through the vce bench at the tt process, 2.625 V and 85 C.
+
+| Step | vce_max_v (V) | Device |
+|---|---|---|
+| first element | 1.642 | Gilbert quad |
+| differential buffer shunts from 2 kohm to 100 ohm (5 dB less gain), switch levels and vcas from 0.81 to 0.83 of vcc | 1.519 | Gilbert quad |
+| quad pairs from 3 to 4 mA | 1.529 | Gilbert quad |
+
+The lower gain halved the swing into the Gilbert cell and the cascode's swing, and the higher levels moved 50 mV of DC from each top device to the one under it. The quad still swung from 1.10 to 1.52 V in the crossed state, where the off device sees its collector and its common emitter move in opposite directions, and 4 mA a pair did not change that. The last step therefore lowers the collectors' DC instead of the swing: the quad's supply branch feeds its load inductors through 25 ohm (0.2 V at 8 mA), and the balun return and the selector's dump node are fed through 30 ohm each (0.13 V at 4.5 mA). These resistors sit behind the branch decoupling, so the signal does not see them.

@@ -18,3 +18,7 @@ The accuracy was worse than the step count suggests. Run to 89 ns at tt, the out
 The tone is a behavioural source, the sine times a PWL gate whose only vertices are the ends of the 0.3 ns ramps. The sine is evaluated at every time point, the maximum step stays at 100 ps, and the circuit's own truncation error sets the fine steps inside the windows, where the tone moves every node. Outside the windows the steps are long. The default trtol that ngspice sets with XSPICE devices present (1) is kept, because trtol 7 moved the phase by 7 degrees.
 
 The write_step bench repeats this comparison on every run: the state-0 and state-1 windows of the write bench are run with the free step and with a 0.3 ps maximum step, and step_check_deg is the largest phase difference between the two.
+
+## Absolute phase and step size
+
+A later run of the short write_step bench at tt showed that the absolute output phase does not settle with the step until well below 0.3 ps. Against the free-step run, a 0.3 ps maximum step moved the phase by 1.2 degrees and a 0.1 ps maximum step by 7.7 degrees, with 0.9 dB more amplitude. Second-order gear makes every reactance about 1.5% too large at 0.3 ps (0.2% at 0.1 ps), and the chain of tuned stages turns that into degrees of insertion phase. The state step and the settling change, which are all that the write bench reads, moved by 0.54 and 0.03 degrees at 0.3 ps and by 0.30 and 0.02 degrees at 0.1 ps, so write_step now compares those. The absolute offset is still printed as absolute_offset_deg, and no figure of the element depends on it.
