@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -8,6 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import MeasureError  # noqa: E402
+from measure.post import run  # noqa: E402
 from measure.netlist import leaf_instances, read_netlist  # noqa: E402
 from measure.worst import pick_worst  # noqa: E402
 
@@ -32,11 +32,7 @@ def contributions(path):
     return found
 
 
-def main():
-    if not os.environ.get("SIGNOFF_DIR"):
-        raise MeasureError("SIGNOFF_DIR is not set")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-
+def main(folder):
     # kit resistors, by instance path
     netlist = read_netlist(folder / "run.sp") + "\n" + read_netlist(folder / "cells.spice")
     resistors = {path: cell for path, cell, _ in leaf_instances(netlist, ["rppd", "rsil"])}
@@ -71,8 +67,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, OSError) as error:
-        print(f"noise_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    run("noise_post", main)

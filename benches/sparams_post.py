@@ -1,23 +1,17 @@
 #!/usr/bin/env python3
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import MeasureError  # noqa: E402
+from measure.post import run  # noqa: E402
 from measure.files import read_sp_wrdata, round_trip_touchstone  # noqa: E402
 from measure.sparams import sparams_figures  # noqa: E402
 
 STATES = 4
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasureError("SIGNOFF_DIR is not set")
-    folder = Path(folder)
-
+def main(folder):
     # figures come from the Touchstone files as read back
     networks = []
     for state in range(STATES):
@@ -32,8 +26,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, OSError) as error:
-        print(f"sparams_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    run("sparams_post", main)

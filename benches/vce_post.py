@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import os
 import re
 import sys
 from pathlib import Path
@@ -7,14 +6,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import MeasureError  # noqa: E402
+from measure.post import run  # noqa: E402
 from measure.netlist import leaf_instances, read_netlist  # noqa: E402
 
 
-def main():
-    if not os.environ.get("SIGNOFF_DIR"):
-        raise MeasureError("SIGNOFF_DIR is not set")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-
+def main(folder):
     # the device list was built from the cells before the run, so check it against what ran
     simulated = read_netlist(folder / "run.sp")
     cells = folder / "cells.spice"
@@ -33,8 +29,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, OSError) as error:
-        print(f"vce_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    run("vce_post", main)

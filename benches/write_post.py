@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import os
 import re
 import sys
 from pathlib import Path
@@ -7,6 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import MeasureError  # noqa: E402
+from measure.post import run  # noqa: E402
 from measure.demod import crossing_time, relative_phase  # noqa: E402
 from measure.files import read_real_wrdata  # noqa: E402
 from measure.sparams import wrap_degrees  # noqa: E402
@@ -44,11 +44,7 @@ def cpu_seconds(folder):
     return float(match.group(1))
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
-    if not os.environ.get("SIGNOFF_DIR"):
-        raise MeasureError("SIGNOFF_DIR is not set")
-
+def main(folder):
     time, (tone, output, clock, select, invert) = read_real_wrdata(folder / "write_wave.txt", vectors=5)
     loads = load_times(time, clock)
 
@@ -107,8 +103,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, OSError) as error:
-        print(f"write_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    run("write_post", main)

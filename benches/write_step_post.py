@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import MeasureError  # noqa: E402
+from measure.post import run  # noqa: E402
 from measure.demod import relative_phase  # noqa: E402
 from measure.files import read_real_wrdata  # noqa: E402
 from measure.sparams import wrap_degrees  # noqa: E402
@@ -21,10 +20,7 @@ def phases(path):
     return {at: relative_phase(time, output, tone, CARRIER_HZ, at * 1e-9) for at in WINDOWS_NS}, time.size
 
 
-def main():
-    if not os.environ.get("SIGNOFF_DIR"):
-        raise MeasureError("SIGNOFF_DIR is not set")
-    folder = Path(os.environ["SIGNOFF_DIR"])
+def main(folder):
     free, free_points = phases(folder / "step_free.txt")
     fixed, fixed_points = phases(folder / "step_fixed.txt")
 
@@ -46,8 +42,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, OSError) as error:
-        print(f"write_step_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    run("write_step_post", main)

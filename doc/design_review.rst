@@ -33,9 +33,10 @@ its bench in ``signoff/orastep.toml``; one that comes with later work says so.
      - With enable low, or under reset, the stage currents stop and the middle node of each
        stack floats up, so a lower device can see most of the supply at 2.625 V and 85 C.
      - serious
-     - Enable low shares the reference current with an eight-times copy of the bias master,
-       which leaves every stage near 11% of its current. The switch drivers and the cascode
-       divider are not switched by enable, so every top base stays at its level.
+     - Enable low (enable_n high) shares the reference current with an eight-times copy of
+       the bias master, which leaves every stage at about a quarter of its current. The switch
+       drivers' dividers and the cascode divider are not switched by enable, so every top base
+       stays at its level.
      - The ``vce`` bench runs the reset state, enable low and an enable low, high sequence at
        2.625 V and 85 C for every process corner, and names the device that sets
        ``vce_max_v``.
@@ -59,8 +60,10 @@ its bench in ``signoff/orastep.toml``; one that comes with later work says so.
      - At -10 dBm the output current exceeds a 2 mA quad pair, so the quad cuts off every
        cycle and the figures are read on a clipped waveform.
      - moderate
-     - Nominal carrier -25 dBm in the write bench, rated maximum -15 dBm in the vce bench,
-       quad pairs at 2 x 3 mA.
+     - Nominal carrier -25 dBm in the write bench, rated maximum -15 dBm in the vce bench.
+       The first element still overdrove its quad at -15 dBm, because its gain was 11 dB above
+       target; the differential buffer's gain was cut by 5 dB and the quad pairs run at
+       2 x 4 mA.
      - ``write`` and ``vce`` run at those levels. The input compression sweep is not built
        yet and stands in ``signoff/pending``.
    * - R6
