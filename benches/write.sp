@@ -7,7 +7,7 @@ orastep whole-circuit write
 .include $ROOT/benches/write_stimulus.inc
 .include $ROOT/benches/logic.inc
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=3e-5
 .control
 save v(tone_emf) v(out_p) v(out_n) v(clk) v(xdut.sel_p) v(xdut.sel_n) v(xdut.sw_p) v(xdut.sw_n)
 tran 0.3p 169n 0 100p

@@ -1,4 +1,4 @@
-orastep write step control, free step against a fixed 0.3 ps step
+orastep write step control, free step against a fixed 0.1 ps step
 
 .include $ROOT/cells/element.spice
 .include $ROOT/benches/supplies.inc
@@ -25,13 +25,13 @@ rload_n load_n 0 50
 
 xdut rf_in out_p out_n sel_q invert enable_n iref vcc vddd 0 element
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=3e-5
 .control
 save v(tone_emf) v(out_p) v(out_n)
 tran 0.3p 8.5n 0 100p
 wrdata step_free.txt v(tone_emf) v(out_p,out_n)
 reset
-tran 0.3p 8.5n 0 0.3p
+tran 0.1p 8.5n 0 0.1p
 wrdata step_fixed.txt v(tone_emf) v(out_p,out_n)
 .endc
 .end

@@ -4,7 +4,7 @@
 * both bases sit at 0.62 vcc plus a quarter of the logic swing, which keeps the tail
 * sink above 0.65 V at ss_cold and the pair out of saturation at 2.625 V
 xr_in_top vcc in_a gnd rppd w=1u l=12.4u ; 3.2 kohm, weight 0.62 of vcc
-xr_in_ctrl ctrl in_a gnd rppd w=1u l=30.8u ; 8 kohm, weight 0.25 of ctrl
+xr_in_ctrl ctrl in_a gnd rppd w=1u l=30.8u ; 8 kohm, weight 0.25 of ctrl, a light load on the kit buffer
 xr_in_bot in_a gnd gnd rppd w=1u l=59.2u ; 15.4 kohm
 xr_ref_top vcc in_r gnd rppd w=1u l=12.4u
 xr_ref_vddd vddd in_r gnd rppd w=1u l=61.5u ; 16 kohm, weight 0.125 of vddd, mid-swing
@@ -14,15 +14,15 @@ xc_ref in_r gnd cap_cmim w=8u l=8u ; quiet reference
 * switching pair
 xq_in out_n in_a tail gnd npn13G2 Nx=1
 xq_ref out_p in_r tail gnd npn13G2 Nx=1
-xq_tail tail ibias tail_e gnd npn13G2 Nx=1 ; 0.5 mA, 0.3 V across 600 ohm
-xr_tail tail_e gnd gnd rsil w=2u l=35.6u ; 128 ohm
+xq_tail tail ibias tail_e gnd npn13G2 Nx=1 ; 0.6 mA, 0.3 V across 500 ohm
+xr_tail tail_e gnd gnd rsil w=2u l=27.4u ; 98 ohm
 
 * output levels
-* idle level 0.83 vcc from 600 ohm, the pulled side 0.3 V lower
+* idle level 0.83 vcc from 500 ohm, the pulled side 0.3 V lower
 * 0.83 vcc leaves the top device of each stack room for the rated tone at 2.625 V and 85 C
-xr_p_top vcc out_p gnd rppd w=2u l=5.34u ; 723 ohm
-xr_p_bot out_p gnd gnd rppd w=1u l=13.5u ; 3.53 kohm
-xr_n_top vcc out_n gnd rppd w=2u l=5.34u
-xr_n_bot out_n gnd gnd rppd w=1u l=13.5u
+xr_p_top vcc out_p gnd rppd w=2u l=4.39u ; 602 ohm
+xr_p_bot out_p gnd gnd rppd w=1u l=11.2u ; 2.94 kohm
+xr_n_top vcc out_n gnd rppd w=2u l=4.39u
+xr_n_bot out_n gnd gnd rppd w=1u l=11.2u
 
 .ends switch_driver

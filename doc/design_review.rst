@@ -26,9 +26,9 @@ its bench in ``signoff/orastep.toml``; one that comes with later work says so.
      - Isolation of 29 dB or more is the selector's aim at every corner from 105 to 115 GHz.
        The dump collectors return to their own decoupled node, and each select line has a
        series trap that grounds it at 110 GHz.
-     - The ``quad_selector`` bench prints selected and leaking gain in both states and the
-       worst isolation, at every corner. ``sparams`` (``phase_rms_deg``, ``gain_rms_db``) at
-       every corner.
+     - The ``quad_selector`` bench prints selected and leaking gain in both states, and the
+       project's row ``selector_isolation`` holds its worst isolation to 29 dB at every corner.
+       ``sparams`` (``phase_rms_deg``, ``gain_rms_db``) at every corner.
    * - R2
      - With enable low, or under reset, the stage currents stop and the middle node of each
        stack floats up, so a lower device can see most of the supply at 2.625 V and 85 C.
@@ -73,22 +73,27 @@ its bench in ``signoff/orastep.toml``; one that comes with later work says so.
      - Every adc bridge has 1 ps delays and thresholds at 0.45 and 0.55 of vddd, and every dac
        bridge a 50 ps edge.
      - ``write`` prints ``driver_delay_ns``, the worst clock to switch driver delay, beside
-       ``settle_error_deg``.
+       ``settle_error_deg``; the project's row ``driver_delay`` holds it to 0.7 ns. It reads
+       0.73 ns at the ss corners and stands in ``signoff/pending``.
    * - R7
      - A strong tone switched on just before the load shifts bias and self-heating, which
        reads as settling error, and the state-0 reference came from the enable write.
      - moderate
      - -25 dBm from 2 ns before each load, 40 ns after the enable write, states judged against
        the second state-0 load, and a final write to a foreign address.
-     - ``write`` prints ``foreign_change_deg`` at every corner.
+     - ``write`` prints ``foreign_change_deg`` at every corner, and the project's row
+       ``foreign_write`` holds it under 1 degree.
    * - R8
      - ngspice holds one maximum step for the whole transient, so 0.3 ps over the full span
        is about 400,000 steps.
      - moderate
-     - The maximum step is large, and the tone is a set of PWL sources with a vertex every
-       0.3 ps inside their windows only.
-     - ``write`` prints ``accepted_points`` and ``cpu_s``. The check of one window against a
-       fixed 0.3 ps step is not built yet and stands in ``signoff/pending``.
+     - The maximum step is large, and the tone is fine only inside its windows. A PWL tone with
+       a vertex every 0.3 ps turned out slow and 2 degrees off, because ngspice takes a
+       first-order step after every vertex, so the tone is a sine gated by a PWL envelope and
+       the circuit's truncation error sets the steps inside the windows.
+     - ``write`` prints ``accepted_points`` and ``cpu_s``. The ``write_step`` bench runs one
+       state change with the free step and with a fixed 0.1 ps step, and the project's row
+       ``step_control`` holds the difference in state step and settling under 1 degree.
    * - R9
      - At ss_hot the gm stages lose about 2.3 dB each against tt, twice the plan's first
        allowance, which puts the lowest state near the -2 dB limit.

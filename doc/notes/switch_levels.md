@@ -7,3 +7,7 @@ The switch drivers first parked their high level at 0.78 of vcc. The selector, t
 ## Fix
 
 The drivers' output dividers and the cascode divider in the bias block first moved to 0.81 of vcc, and later to 0.83 (see the note on collector swing under the rated tone). That splits the supply about evenly between the two devices of each stack at 2.625 V and 85 C, and the devices under them still keep more than 0.7 V at ss_cold. The vce bench holds the result to the 1.5 V limit of the specification.
+
+## Input divider and the kit buffer
+
+An attempt to speed the drivers up halved their input dividers (1 kohm seen by the base). At ss_hot the kit buffer's low level then rose with the 0.35 mA that the divider pulls out of it, the drivers stopped switching fully, and the element read 15.7 degrees RMS phase error and -7.7 dB gain. The dividers went back to 3.2, 8 and 15.4 kohm. Only the output side was made faster, at 500 ohm and 0.6 mA in place of 600 ohm and 0.5 mA.

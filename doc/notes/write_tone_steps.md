@@ -22,3 +22,7 @@ The write_step bench repeats this comparison on every run: the state-0 and state
 ## Absolute phase and step size
 
 A later run of the short write_step bench at tt showed that the absolute output phase does not settle with the step until well below 0.3 ps. Against the free-step run, a 0.3 ps maximum step moved the phase by 1.2 degrees and a 0.1 ps maximum step by 7.7 degrees, with 0.9 dB more amplitude. Second-order gear makes every reactance about 1.5% too large at 0.3 ps (0.2% at 0.1 ps), and the chain of tuned stages turns that into degrees of insertion phase. The state step and the settling change, which are all that the write bench reads, moved by 0.54 and 0.03 degrees at 0.3 ps and by 0.30 and 0.02 degrees at 0.1 ps, so write_step now compares those. The absolute offset is still printed as absolute_offset_deg, and no figure of the element depends on it.
+
+## Step control at ss_cold
+
+Run at every corner, the state step of the free-step run at reltol 1e-4 differed by 1.52 degrees from the 0.3 ps run at ss_cold and by 1.43 degrees from a 0.1 ps run, which is over the 1 degree that the write bench's step control must hold. At reltol 3e-5 the free run takes about half as many points again and comes within 0.6 degrees of the 0.1 ps run at ss_cold. The write and write_step benches run at reltol 3e-5, and write_step's reference is a 0.1 ps maximum step, tighter than the 0.3 ps of the plan, because the 0.3 ps run was itself further from the 0.1 ps run than the free run was.
