@@ -19,7 +19,33 @@ State k gives an insertion phase k x 90 degrees ahead of state 0. Bit 0 of the p
 
 ## Results
 
-RESULTS
+The table is spec/table.md of `signoff run signoff/orastep.toml` as .ci/run ran it on a clean clone of commit 9d59811 on 2026-12-19 (signoff 1.6c). Its last line was SIGNOFF OPEN: every row that failed is on the pending list. Every figure comes from the schematic, with estimated wire loads. No block is drawn yet, and the model and the logic's own benches are not built, so their rows are not measured. The last four rows are the project's own, taken from the design review.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| RMS phase error over the four states at 110 GHz | at most 10 | 0.64402 | deg | ff_cold | 0.51208 | 0.64402 | met on the schematic |
+| RMS gain error over the four states at 110 GHz | at most 1.5 | 0.86011 | dB | ff_hot | 0.041542 | 0.86011 | met on the schematic |
+| Gain from input to differential output at 110 GHz, lowest state | at least -2 | 1.9324 | dB | ss_hot | 1.9324 | 22.981 | met on the schematic |
+| Input S11 from 105 to 115 GHz, every state | at most -8 | -10.418 | dB | ss_hot | -13.216 | -10.418 | met on the schematic |
+| Output phase 1 ns after the register loads a new word, from its new state | at most 10 | 1.933 | deg | ss_hot | 0.4288 | 1.933 | met on the schematic |
+| Rollett K from 1 to 200 GHz, every state, above 1 | at least 1 | 3711.9 |  | ff_cold | 3711.9 | 24226 | met on the schematic |
+| Rollett \|delta\| from 1 to 200 GHz, every state, below 1 | at most 1 | 0.85949 |  | ff_hot | 0.80794 | 0.85949 | met on the schematic |
+| Supply power, enable high | at most 115 | 109.06 | mW | tt | 109.06 | 109.06 | met on the schematic |
+| Largest HBT collector-emitter voltage at the high supply and 85 C, every state | at most 1.5 | 1.4512 | V | ff_hot temp=85 vdd=2.625 | 1.4104 | 1.4512 | met on the schematic |
+| States reached by whole-circuit writes, typical corner | at least 4 | 4 |  | tt | 4 | 4 | met on the schematic |
+| States reached by whole-circuit writes | at least 4 | 4 |  | tt | 4 | 4 | met on the schematic |
+| Model RMS phase error at 110 GHz against the transistors | at most 2 |  | deg |  |  |  | not measured |
+| Failures of the self-checking logic bench | at most 0 |  |  |  |  |  | not measured |
+| Failures of the reset test, any unknown output included | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Routing violations of the logic | at most 0 |  |  |  |  |  | not measured |
+| Sigma of the RMS phase error over the mismatch run | at most 3 | 2.732 | deg | tt, sigma of 20 samples | 2.732 | 2.732 | met on the schematic (stretch) |
+| Noise figure at 110 GHz, from .noise | at most 15 | 12.66 | dB | tt | 12.66 | 12.66 | met on the schematic (stretch) |
+| Selector isolation of the unselected path, 105 to 115 GHz, both states | at least 29 | 33.569 | dB | ss_hot | 33.569 | 36.384 | met on the schematic |
+| Clock edge to switch driver output, whole-circuit write | at most 0.7 | 0.7139 | ns | ss_hot | 0.3343 | 0.7139 | missed on the schematic |
+| Output phase change across a write to another element's address | at most 1 | 0.02922 | deg | tt | 0.002327 | 0.02922 | met on the schematic |
+| State step and settling of the write bench's step control against a fixed 0.1 ps step | at most 1 | 0.5936 | deg | ss_cold | 0.09326 | 0.5936 | met on the schematic |
 
 ## Ports
 
