@@ -34,7 +34,7 @@ $(BUILD)/vce/tone.inc: benches/write_tone.py
 		--before-ns 1 --after-ns 3 > $@.tmp
 	mv $@.tmp $@
 
-$(BUILD)/vce/saves.inc: benches/hbt_saves.py benches/vce.sp benches/logic.inc cells/*.spice measure/netlist.py
+$(BUILD)/vce/saves.inc: benches/hbt_saves.py benches/logic.inc cells/*.spice measure/netlist.py
 	mkdir -p $(BUILD)/vce
 	$(PYTHON) benches/hbt_saves.py --saves $@ --script $(BUILD)/vce/vce_max.ngs benches/logic.inc cells/*.spice
 

@@ -44,6 +44,15 @@ def _check_increasing(path, axis, name):
         raise MeasureError(f"{path}: {name} does not increase at point {bad}")
 
 
+def _shared_axis(path, columns, name):
+    """The sweep axis that every vector of a wrdata file repeats, checked equal and increasing."""
+    if not np.all(columns == columns[:, :1]):
+        raise MeasureError(f"{path}: {name} columns differ between vectors")
+    axis = columns[:, 0].copy()
+    _check_increasing(path, axis, name)
+    return axis
+
+
 def read_sp_wrdata(path, ports=3):
     """Read ngspice wrdata output of every S_i_j of an sp analysis.
 
@@ -56,11 +65,7 @@ def read_sp_wrdata(path, ports=3):
     if table.shape[1] != expected:
         raise MeasureError(f"{path}: {table.shape[1]} columns, expected {expected} for a {ports}-port")
 
-    frequencies = table[:, 0::3]
-    if not np.all(frequencies == frequencies[:, :1]):
-        raise MeasureError(f"{path}: frequency columns differ between vectors")
-    frequency = frequencies[:, 0].copy()
-    _check_increasing(path, frequency, "frequency")
+    frequency = _shared_axis(path, table[:, 0::3], "frequency")
 
     s = table[:, 1::3] + 1j * table[:, 2::3]
     return frequency, s.reshape(-1, ports, ports)
@@ -78,11 +83,7 @@ def read_real_wrdata(path, vectors=None):
     if vectors is not None and width != 2 * vectors:
         raise MeasureError(f"{path}: {width // 2} vectors, expected {vectors}")
 
-    times = table[:, 0::2]
-    if not np.all(times == times[:, :1]):
-        raise MeasureError(f"{path}: time columns differ between vectors")
-    time = times[:, 0].copy()
-    _check_increasing(path, time, "time")
+    time = _shared_axis(path, table[:, 0::2], "time")
 
     return time, table[:, 1::2].T.copy()
 
