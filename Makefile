@@ -1,9 +1,12 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all cosim tone vce test tt signoff clean
+.PHONY: all cosim tone vce layout test tt signoff clean
 
-all: cosim tone vce
+PYTHON_EXE ?= python3
+LAYOUT_CELLS := diff_buffer gilbert
+
+all: cosim tone vce layout
 
 # logic for d_cosim
 # vlnggen names its library after the first source ending in .v, so the sources are linked under that name
@@ -37,6 +40,13 @@ $(BUILD)/vce/tone.inc: benches/write_tone.py
 $(BUILD)/vce/saves.inc: benches/hbt_saves.py benches/logic.inc cells/*.spice measure/netlist.py
 	mkdir -p $(BUILD)/vce
 	$(PYTHON) benches/hbt_saves.py --saves $@ --script $(BUILD)/vce/vce_max.ngs benches/logic.inc cells/*.spice
+
+# drawn core, from the kit's pcells
+layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/%.gds: layout/%.py layout/kit.py cells/%.spice
+	mkdir -p $(BUILD)/layout
+	PYTHONPATH=. $(PYTHON_EXE) layout/$*.py $@
 
 test:
 	$(PYTHON) -m pytest -q

@@ -1,6 +1,7 @@
 orastep s-parameters, four states
 
 .include $ROOT/cells/element.spice
+.include $ROOT/benches/leaf_cells.inc
 .include $ROOT/benches/supplies.inc
 .include $ROOT/benches/nodeset.inc
 .include $ROOT/benches/static_control.inc

@@ -5,7 +5,7 @@
 * tail resistor, so bline is that pair's bias; the other stages take taps of a chain below it
 xr_master_c iref master_c gnd rppd w=2u l=3.6u ; 500 ohm, so the master's vce stays under 1.3 V
 xq_master master_c bline_base master_e gnd npn13G2 Nx=1 ; 1.125 mA from iref
-xr_master master_e gnd gnd rsil w=1.25u l=31.5u ; 180 ohm, 0.2 V
+xr_master master_e gnd gnd rsil w=1.25u l=37.6u ; 216 ohm, the pair's tail and emitter drops scaled by 4
 xr_master_base bline bline_base gnd rppd w=1u l=3.5u ; base-current match of the diff pair
 xq_helper helper_c iref bline gnd npn13G2 Nx=1
 xq_helper_drop vcc vcc helper_c gnd npn13G2 Nx=8 ; one vbe off the helper's collector keeps its vce under 1.3 V
@@ -14,10 +14,10 @@ xc_bline bline gnd cap_cmim w=20u l=20u
 * tap chain
 * a copy of the master draws iref down a resistor string, so each tap sits a fixed drop
 * below bline that tracks the emitter resistors
-xr_tap_gilbert bline tap_gilbert gnd rsil w=2u l=11.9u ; 44 ohm, gilbert sinks run 0.15 V
+xr_tap_gilbert bline tap_gilbert gnd rsil w=2u l=21.7u ; 80 ohm, gilbert sinks run 0.15 V
 xr_tap_front tap_gilbert tap_front gnd rsil w=2u l=29.9u ; 107 ohm, buffers run 22 mV
 xq_chain tap_front bline_base chain_e gnd npn13G2 Nx=1
-xr_chain chain_e gnd gnd rsil w=1.25u l=31.5u
+xr_chain chain_e gnd gnd rsil w=1.25u l=37.6u
 xc_tap_gilbert tap_gilbert gnd cap_cmim w=10u l=10u
 xc_tap_front tap_front gnd cap_cmim w=10u l=10u
 

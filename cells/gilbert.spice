@@ -11,8 +11,8 @@ xrbb_n base_n gnd gnd rppd w=1u l=38.2u
 * degenerated input pair
 xq1 col_p base_p emit_p gnd npn13G2 Nx=4 ; 4.5 mA
 xq2 col_n base_n emit_n gnd npn13G2 Nx=4
-xre_p emit_p tail gnd rsil w=4u l=2.2u ; 6 ohm
-xre_n emit_n tail gnd rsil w=4u l=2.2u
+xre_p emit_p tail gnd rsil w=4u l=1u ; 4 ohm
+xre_n emit_n tail gnd rsil w=4u l=1u
 xq5 tail vb tail_e gnd npn13G2 Nx=9 ; 9 mA at 1 mA an emitter, as the quad sinks
 xrt tail_e gnd gnd rsil w=10u l=22.6u ; 0.15 V at 9 mA
 xrsn tail snub gnd rsil w=4u l=10u ; 20 ohm
@@ -42,14 +42,4 @@ xrsh_n vcc out_n gnd rppd w=1u l=7.42u
 xcsw_p sw_p gnd cap_cmim w=10u l=10u ; 0.15 pF, 75 ps with the 500 ohm driver
 xcsw_n sw_n gnd cap_cmim w=10u l=10u
 
-* wire
-cw1 base_p gnd 2f ; wire
-cw2 base_n gnd 2f ; wire
-cw3 col_p gnd 2f ; wire
-cw4 col_n gnd 2f ; wire
-cw5 quad_a gnd 2f ; wire
-cw6 quad_b gnd 2f ; wire
-cw7 out_p gnd 4f ; wire
-cw8 out_n gnd 4f ; wire
-cw9 tail gnd 2f ; wire
 .ends gilbert
