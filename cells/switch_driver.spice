@@ -14,15 +14,15 @@ xc_ref in_r gnd cap_cmim w=8u l=8u ; quiet reference
 * switching pair
 xq_in out_n in_a tail gnd npn13G2 Nx=1
 xq_ref out_p in_r tail gnd npn13G2 Nx=1
-xq_tail tail ibias tail_e gnd npn13G2 Nx=1 ; 0.6 mA, 0.3 V across 500 ohm
-xr_tail tail_e gnd gnd rsil w=2u l=27.4u ; 98 ohm
+xq_tail tail ibias tail_e gnd npn13G2 Nx=1 ; 0.8 mA, 0.3 V across 375 ohm
+xr_tail tail_e gnd gnd rsil w=2u l=20.3u ; 73 ohm
 
 * output levels
-* idle level 0.83 vcc from 500 ohm, the pulled side 0.3 V lower
+* idle level 0.83 vcc from 375 ohm, the pulled side 0.3 V lower
 * 0.83 vcc leaves the top device of each stack room for the rated tone at 2.625 V and 85 C
-xr_p_top vcc out_p gnd rppd w=2u l=4.39u ; 602 ohm
-xr_p_bot out_p gnd gnd rppd w=1u l=11.2u ; 2.94 kohm
-xr_n_top vcc out_n gnd rppd w=2u l=4.39u
-xr_n_bot out_n gnd gnd rppd w=1u l=11.2u
+xr_p_top vcc out_p gnd rppd w=2u l=3.34u ; 451 ohm
+xr_p_bot out_p gnd gnd rppd w=1u l=8.4u ; 2.2 kohm
+xr_n_top vcc out_n gnd rppd w=2u l=3.34u
+xr_n_bot out_n gnd gnd rppd w=1u l=8.4u
 
 .ends switch_driver
