@@ -20,6 +20,7 @@ LOADS = [(45, 0), (85, 1), (105, 3), (125, 0), (145, 2), (165, None)]
 SETTLE_AT = 1 * NS
 SETTLED_AT = 3 * NS
 BEFORE = 1 * NS
+STATE_STEP_DEG = 90.0
 STATE_TOLERANCE_DEG = 15.0
 
 
@@ -51,15 +52,24 @@ def main(folder):
     def phase(start):
         return relative_phase(time, output, tone, CARRIER_HZ, start)
 
-    settle = {}
-    settled = {}
-    for (edge, state), load in zip(LOADS, loads):
-        settled[edge] = phase(load + SETTLED_AT)
-        settle[edge] = wrap_degrees(phase(load + SETTLE_AT) - settled[edge])
+    settled = {edge: phase(load + SETTLED_AT) for (edge, _), load in zip(LOADS, loads)}
 
-    # settling of the four state loads after enable
-    state_edges = [edge for edge, state in LOADS[1:] if state is not None]
-    settle_error, settle_edge = pick_worst([(edge, abs(float(settle[edge]))) for edge in state_edges], "max")
+    # settling of the four state loads against the new state's phase
+    # a settled phase more than 15 degrees off its step from state 0 is not trusted, and the
+    # step itself is the target instead, so that a missed or late load reads as the whole step
+    first_state = phase(loads[1] - BEFORE)
+    settle = {}
+    held = []
+    for (edge, state), load in zip(LOADS[1:], loads[1:]):
+        if state is None:
+            continue
+        expected = first_state + STATE_STEP_DEG * state
+        target = settled[edge]
+        if abs(float(wrap_degrees(target - expected))) > STATE_TOLERANCE_DEG:
+            target = expected
+            held.append(edge)
+        settle[edge] = abs(float(wrap_degrees(phase(load + SETTLE_AT) - target)))
+    settle_error, settle_edge = pick_worst(settle, "max")
 
     # states against the second state-0 load; state 0 itself is the enable write's state,
     # read 39 ns after it, just before the state-1 load, once the bias has settled
@@ -69,7 +79,7 @@ def main(folder):
     reached = {}
     for state in sorted(measured):
         step = float(wrap_degrees(measured[state] - reference))
-        reached[state] = abs(float(wrap_degrees(step - 90.0 * state))) <= STATE_TOLERANCE_DEG
+        reached[state] = abs(float(wrap_degrees(step - STATE_STEP_DEG * state))) <= STATE_TOLERANCE_DEG
         print(f"state_{state}_step_deg = {step:.4g}")
     states_ok = sum(reached.values())
 
@@ -99,6 +109,8 @@ def main(folder):
     print(f"accepted_points = {time.size}")
     print(f"cpu_s = {cpu_seconds(folder):.4g}")
     print(f"settle_error_deg set by the load at {settle_edge} ns")
+    for edge in held:
+        print(f"the load at {edge} ns settled off its expected step, so it is held to the expected phase")
     print(f"driver_delay_ns set by the {delay_where[0]} driver at {delay_where[1]} ns")
 
 

@@ -93,7 +93,39 @@ def _where(mode, state, hertz):
     return f"{MODE_NAMES[mode]}, {text}" if mode else text
 
 
-def sparams_figures(states, centre=CENTRE_HZ, match_band=MATCH_BAND_HZ, stability_band=STABILITY_BAND_HZ):
+def gain_shape(frequency, gain_db, centre, tilt_band, peaking_band):
+    """Tilt and peaking of one state's gain in dB against frequency.
+
+    Tilt is the highest gain in tilt_band less the lowest there, and peaking
+    the highest gain in peaking_band less the gain at centre. Returns both
+    with the frequencies that set them: (tilt, high, low) and (peaking, peak).
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    gain_db = np.asarray(gain_db, dtype=float)
+
+    band = band_indices(frequency, *tilt_band)
+    high = band[np.argmax(gain_db[band])]
+    low = band[np.argmin(gain_db[band])]
+    tilt = (float(gain_db[high] - gain_db[low]), float(frequency[high]), float(frequency[low]))
+
+    # a peak no higher than the centre is the centre itself, so a flat gain reads 0 there
+    span = band_indices(frequency, *peaking_band)
+    peak = span[np.argmax(gain_db[span])]
+    middle = frequency_index(frequency, centre)
+    if gain_db[peak] <= gain_db[middle]:
+        peak = middle
+    peaking = (float(gain_db[peak] - gain_db[middle]), float(frequency[peak]))
+    return tilt, peaking
+
+
+def sparams_figures(
+    states,
+    centre=CENTRE_HZ,
+    match_band=MATCH_BAND_HZ,
+    stability_band=STABILITY_BAND_HZ,
+    tilt_band=MATCH_BAND_HZ,
+    peaking_band=STABILITY_BAND_HZ,
+):
     """Figures of the element from the 3-port of each state.
 
     states holds one network a state (anything with f in Hz and S of shape
@@ -106,6 +138,7 @@ def sparams_figures(states, centre=CENTRE_HZ, match_band=MATCH_BAND_HZ, stabilit
 
     sds21 = []
     s11_candidates = []
+    curves = []
     stability = {"dd": [], "cc": []}
     for state, network in enumerate(states):
         frequency = np.asarray(network.f, dtype=float)
@@ -115,6 +148,8 @@ def sparams_figures(states, centre=CENTRE_HZ, match_band=MATCH_BAND_HZ, stabilit
         differential, common = mixed_mode(s)
 
         sds21.append(differential[frequency_index(frequency, centre), 1, 0])
+
+        curves.append((frequency, differential[:, 1, 0]))
 
         for index in band_indices(frequency, *match_band):
             s11_candidates.append(((state, frequency[index]), _decibels(s[index, 0, 0])))
@@ -138,6 +173,19 @@ def sparams_figures(states, centre=CENTRE_HZ, match_band=MATCH_BAND_HZ, stabilit
 
     s11_max, s11_where = pick_worst(s11_candidates, "max")
 
+    # gain against frequency
+    tilts = []
+    peakings = []
+    for state, (frequency, gain) in enumerate(curves):
+        shaped = np.union1d(band_indices(frequency, *tilt_band), band_indices(frequency, *peaking_band))
+        if np.any(gain[shaped] == 0):
+            raise MeasureError(f"state {state}: zero differential gain inside the tilt or peaking band")
+        (tilt, high, low), (peaking, peak) = gain_shape(frequency, _decibels(gain), centre, tilt_band, peaking_band)
+        tilts.append(((state, high, low), tilt))
+        peakings.append(((state, peak), peaking))
+    tilt_max, tilt_where = pick_worst(tilts, "max")
+    peaking_max, peaking_where = pick_worst(peakings, "max")
+
     # stability of both modes
     worst = {}
     for mode, rows in stability.items():
@@ -153,6 +201,8 @@ def sparams_figures(states, centre=CENTRE_HZ, match_band=MATCH_BAND_HZ, stabilit
         "gain_rms_db": gain_rms,
         "gain_min_db": float(gain_min),
         "s11_max_db": float(s11_max),
+        "tilt_db": float(tilt_max),
+        "peaking_db": float(peaking_max),
         "k_min": float(k_min),
         "delta_max": float(delta_max),
     }
@@ -166,6 +216,8 @@ def sparams_figures(states, centre=CENTRE_HZ, match_band=MATCH_BAND_HZ, stabilit
     labels = {
         "gain_min_db": f"state {gain_state}",
         "s11_max_db": _where(None, *s11_where),
+        "tilt_db": f"state {tilt_where[0]}, {tilt_where[1] / 1e9:g} GHz against {tilt_where[2] / 1e9:g} GHz",
+        "peaking_db": _where(None, *peaking_where),
         "k_min": _where(*k_where),
         "delta_max": _where(*delta_where),
     }

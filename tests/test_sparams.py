@@ -138,6 +138,74 @@ def test_short_sweep_fails():
         sparams_figures([network(np.eye(3) * 0.1, grid)] * 2)
 
 
+# tilt and peaking
+
+def shaped(gains_db, phase_deg=0):
+    """Matched 3-port whose differential gain at each point of GRID is the given dB value."""
+    points = [
+        from_modes(0.1, (0.01, 10 ** (gain / 20) * np.exp(1j * np.radians(phase_deg)), 0.1), (0.01, 0.01, 0.1))
+        for gain in gains_db
+    ]
+    return network(np.array(points))
+
+
+# gains at 1, 50, 105, 110, 115 and 200 GHz
+RISING = [0, 2, 4, 5, 7, 1]
+PEAKED = [9, 0, 1, 2, 0, -3]
+FLAT_TOP = [1, 2, 3, 4, 3.5, 2]
+
+
+def test_tilt_and_peaking_of_one_state():
+    # 105 to 115 GHz spans 4 to 7 dB, so 3 dB of tilt, and 7 dB at 115 GHz is 2 dB above 110 GHz
+    figures, labels = sparams_figures([shaped(RISING), shaped(RISING, 90)])
+    assert figures["tilt_db"] == pytest.approx(3.0)
+    assert figures["peaking_db"] == pytest.approx(2.0)
+    assert labels["tilt_db"] == "state 0, 115 GHz against 105 GHz"
+    assert labels["peaking_db"] == "state 0 at 115 GHz"
+
+
+def test_falling_gain_has_positive_tilt():
+    # 2 dB at 110 GHz down to 0 at 115 GHz, and 9 dB at 1 GHz is 7 dB of peaking
+    figures, labels = sparams_figures([shaped(PEAKED), shaped(PEAKED, 90)])
+    assert figures["tilt_db"] == pytest.approx(2.0)
+    assert figures["peaking_db"] == pytest.approx(7.0)
+    assert labels["tilt_db"] == "state 0, 110 GHz against 115 GHz"
+    assert labels["peaking_db"] == "state 0 at 1 GHz"
+
+
+def test_peak_at_the_centre_reads_zero():
+    figures, labels = sparams_figures([shaped(FLAT_TOP), shaped([0] * len(GRID), 90)])
+    assert figures["peaking_db"] == 0
+    assert figures["tilt_db"] == pytest.approx(1.0)
+    assert labels["peaking_db"] == "state 0 at 110 GHz"
+
+
+def test_tilt_and_peaking_take_the_worst_state_in_either_order():
+    # RISING has the larger tilt (3 against 2 dB), PEAKED the larger peaking (7 against 2 dB)
+    for states, rising, peaked in (([RISING, PEAKED], 0, 1), ([PEAKED, RISING], 1, 0)):
+        figures, labels = sparams_figures([shaped(gains, 90 * k) for k, gains in enumerate(states)])
+        assert figures["tilt_db"] == pytest.approx(3.0)
+        assert figures["peaking_db"] == pytest.approx(7.0)
+        assert labels["tilt_db"] == f"state {rising}, 115 GHz against 105 GHz"
+        assert labels["peaking_db"] == f"state {peaked} at 1 GHz"
+
+
+def test_tilt_is_taken_on_the_differential_gain():
+    # a common-mode gain that swings by 20 dB across the band must not count
+    points = []
+    for common in (0.01, 0.01, 0.1, 0.01, 1.0, 0.01):
+        points.append(from_modes(0.1, (0.01, 1.0, 0.1), (0.01, common, 0.1)))
+    figures, _ = sparams_figures([network(np.array(points)), shaped([0] * len(GRID), 90)])
+    assert figures["tilt_db"] == pytest.approx(0, abs=1e-9)
+    assert figures["peaking_db"] == 0
+
+
+def test_zero_gain_in_the_band_fails():
+    points = [from_modes(0.1, (0.01, gain, 0.1), (0.01, 0.01, 0.1)) for gain in (1, 1, 0, 1, 1, 1)]
+    with pytest.raises(MeasureError, match="zero differential gain"):
+        sparams_figures([shaped([0] * len(GRID)), network(np.array(points))])
+
+
 # stability
 
 def test_rollett_known_cases():

@@ -14,7 +14,7 @@ STATES = ROOT / "tests" / "cases" / "sparams_states"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 NAMES = (
-    ["phase_rms_deg", "gain_rms_db", "gain_min_db", "s11_max_db", "k_min", "delta_max"]
+    ["phase_rms_deg", "gain_rms_db", "gain_min_db", "s11_max_db", "tilt_db", "peaking_db", "k_min", "delta_max"]
     + [f"phase_error_s{k}_deg" for k in range(4)]
     + [f"gain_s{k}_db" for k in range(4)]
     + ["k_min_dd", "k_min_cc", "delta_max_dd", "delta_max_cc"]
@@ -73,6 +73,13 @@ def test_ideal_shifter(run_folder):
 
     # 60 ohm at a 50 ohm port reflects 0.0909 (-20.8 dB) before the reverse paths
     assert figures["s11_max_db"] == pytest.approx(-20.8, abs=1.5)
+
+    # the inductive path's 17.4 + j omega 142.5 pH gives 0.766 dB from 105 to 115 GHz
+    # and 5.10 dB more at 200 GHz than at 110 GHz; the resistive path is flat
+    assert figures["tilt_db"] == pytest.approx(0.766, abs=0.01)
+    assert figures["peaking_db"] == pytest.approx(5.10, abs=0.01)
+    assert re.search(r"^tilt_db set by state [13], 115 GHz against 105 GHz$", result.stdout, re.M)
+    assert re.search(r"^peaking_db set by state [13] at 200 GHz$", result.stdout, re.M)
 
     assert figures["k_min"] == figures["k_min_cc"] < figures["k_min_dd"]
     assert figures["delta_max"] == max(figures["delta_max_dd"], figures["delta_max_cc"])
