@@ -1,5 +1,5 @@
 .subckt element rf_in out_p out_n sel_q invert enable_n iref vcc vddd gnd
-+ l_diff=48p l_gilbert=192p
++ l_diff=35.5p l_gilbert=235p
 
 * supply decoupling
 * 22 pF of mim on the pad node, damped so the bond inductance cannot ring with it
@@ -58,8 +58,8 @@ xc_dump dump gnd cap_cmim w=26u l=26u ; 1 pF
 c_wire_sel_out sel_out gnd 4f ; wire, 40 um
 
 * balun
-xbalun sel_out balun_ret bal_p bal_n vb_balun balun lp=36p ; primary on 110 ghz with the selector's collectors
-xr_balun_damp sel_out balun_ret gnd rppd w=2u l=1.27u ; 200 ohm, lowers the primary's q so the band holds over the corners
+xbalun sel_out balun_ret bal_p bal_n vb_balun balun lp=35.5p ; primary on 110 ghz with the selector's collectors
+xr_balun_damp sel_out balun_ret gnd rppd w=2u l=1.97u ; 290 ohm, lowers the primary's q so the band holds over the corners
 l_wire_ret vcc_front ret_feed 10p
 xr_ret ret_feed balun_ret gnd rsil w=10u l=42u ; 30 ohm at 4.5 mA
 xc_ret balun_ret gnd cap_cmim w=26u l=26u
