@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all cosim tone vce layout test tt signoff clean
+.PHONY: all cosim tone vce layout test tt signoff clean crossed
 
 PYTHON_EXE ?= python3
 LAYOUT_CELLS := diff_buffer gilbert
@@ -64,6 +64,27 @@ tt: all
 
 signoff: all
 	signoff run signoff/orastep.toml
+
+# short benches at crossed corners, outside ci
+# the locked corners run too, for comparison only, so their misses are left to the sign-off
+CROSSED_BENCHES := sparams quad_selector front back back_stability
+CROSSED_JOBS ?= 3
+
+crossed: layout
+	rm -rf $(BUILD)/crossed
+	mkdir -p $(BUILD)/crossed
+	status=0; \
+	design="commit $$(git rev-parse --short HEAD)"; \
+	test -z "$$(git --no-optional-locks status --short cells/)" || design="$$design with uncommitted changes"; \
+	signoff sim benches/crossed/crossed.toml $(CROSSED_BENCHES) -j $(CROSSED_JOBS) --samples 0 \
+		--out $(BUILD)/crossed/sim > $(BUILD)/crossed/sim.log 2>&1 || status=1; \
+	signoff sim signoff/orastep.toml $(CROSSED_BENCHES) -j $(CROSSED_JOBS) --samples 0 \
+		--corner tt,ss_cold,ss_hot,ff_hot,ff_cold --out $(BUILD)/crossed/locked > $(BUILD)/crossed/locked.log 2>&1 || true; \
+	$(PYTHON) benches/crossed/table.py benches/crossed/crossed.toml $(BUILD)/crossed/sim $(BUILD)/crossed/locked \
+		--design "$$design" --out $(BUILD)/crossed/table.md || status=1; \
+	cat $(BUILD)/crossed/table.md; \
+	grep -E "^(row|Not a sign-off)" $(BUILD)/crossed/sim.log; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)
