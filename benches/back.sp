@@ -16,7 +16,7 @@ xrt vcc out gnd rppd w=2u l={on > 0.5 ? 2.69u : 3.23u}
 xrb out gnd gnd rppd w=2u l={on > 0.5 ? 10.22u : 6.52u}
 .ends level
 
-.subckt back_chain drive=1 cm=0 invert=0 lbuf=50p lgil=150p
+.subckt back_chain drive=1 cm=0 invert=0 lbuf=35.5p lgil=235p
 * supply and decoupling
 vsup sup 0 dc {vdd}
 lbond sup bond 0.5n
@@ -42,7 +42,7 @@ xqs4 vcc sel_on emit_q 0 npn13G2 Nx=4
 
 * balun
 xbal p_in vcc s_p s_n s_ct balun
-xref_buf ct_ref vcc 0 bias_ref iref=1.125m nx=1 wre=1u lre=24.5u lbc=61.3u
+xref_buf ct_ref vcc 0 bias_ref iref=1.125m nx=1 wre=1u lre=29.9u lbc=61.3u
 vcm s_ct ct_ref dc 0 ac {cm}
 
 * diff_buffer

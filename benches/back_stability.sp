@@ -34,7 +34,7 @@ xsel_on sel_on vcc 0 level on=1
 xsel_off sel_off vcc 0 level on=0
 xcsel1 sel_on 0 cap_cmim w=10u l=10u
 xcsel2 sel_off 0 cap_cmim w=10u l=10u
-xref_buf s_ct vcc 0 bias_ref iref=1.125m nx=1 wre=1u lre=24.5u lbc=61.3u
+xref_buf s_ct vcc 0 bias_ref iref=1.125m nx=1 wre=1u lre=29.9u lbc=61.3u
 xref_gil vb vcc 0 bias_ref iref=1m nx=1 wre=1u lre=20.8u lbc=115.1u
 .ends rails
 
@@ -50,8 +50,8 @@ xqs4 vcc sel_on emit_q 0 npn13G2 Nx=4
 
 * gilbert output load
 .subckt driver_load out_p out_n vcc
-xlg_p vcc out_p inductor l=150p
-xlg_n vcc out_n inductor l=150p
+xlg_p vcc out_p inductor l=235p
+xlg_n vcc out_n inductor l=235p
 xdc_p out_p load_p cap_cmim w=26u l=26u
 xdc_n out_n load_n cap_cmim w=26u l=26u
 rload_p load_p 0 50
@@ -72,8 +72,8 @@ lfeed vcc p_ret 1u
 xbal p_in p_ret s_p s_n s_ct balun
 xcret p_ret 0 cap_cmim w=36u l=36u
 xbuf s_p s_n buf_p buf_n vcas vcc 0 diff_buffer
-xlb_p vcc buf_p inductor l=50p
-xlb_n vcc buf_n inductor l=50p
+xlb_p vcc buf_p inductor l=35.5p
+xlb_n vcc buf_n inductor l=35.5p
 xgil buf_p buf_n out_p out_n sw_p sw_n vb vcc 0 gilbert
 xload out_p out_n vcc driver_load
 .ends balun_in
@@ -85,8 +85,8 @@ lfeed_p s_ct in_p 1u
 lfeed_n s_ct in_n 1u
 xprobe in_p in_n probe dm={dm}
 xbuf in_p in_n buf_p buf_n vcas vcc 0 diff_buffer
-xlb_p vcc buf_p inductor l=50p
-xlb_n vcc buf_n inductor l=50p
+xlb_p vcc buf_p inductor l=35.5p
+xlb_n vcc buf_n inductor l=35.5p
 xgil buf_p buf_n out_p out_n sw_p sw_n vb vcc 0 gilbert
 xload out_p out_n vcc driver_load
 .ends buffer_in
@@ -118,8 +118,8 @@ xr vcc vcas sw_p sw_n sel_on sel_off s_ct vb rails invert={invert}
 xsel p_in vcc sel_on sel_off selector
 xbal p_in vcc s_p s_n s_ct balun
 xbuf s_p s_n buf_p buf_n vcas vcc 0 diff_buffer
-xlb_p vcc buf_p inductor l=50p
-xlb_n vcc buf_n inductor l=50p
+xlb_p vcc buf_p inductor l=35.5p
+xlb_n vcc buf_n inductor l=35.5p
 xgil buf_p buf_n out_p out_n sw_p sw_n vb vcc 0 gilbert
 lfeed_p vcc out_p 1u
 lfeed_n vcc out_n 1u

@@ -25,7 +25,8 @@ rload_n load_n 0 50
 
 xdut rf_in out_p out_n sel_q invert enable_n iref vcc vddd 0 element
 
-.options method=gear reltol=3e-5
+* trtol=1 as in the write bench, where ngspice sets it for the xspice bridges
+.options method=gear reltol=3e-5 trtol=1
 .control
 save v(tone_emf) v(out_p) v(out_n)
 tran 0.3p 8.5n 0 100p

@@ -26,3 +26,7 @@ A later run of the short write_step bench at tt showed that the absolute output 
 ## Step control at ss_cold
 
 Run at every corner, the state step of the free-step run at reltol 1e-4 differed by 1.52 degrees from the 0.3 ps run at ss_cold and by 1.43 degrees from a 0.1 ps run, which is over the 1 degree that the write bench's step control must hold. At reltol 3e-5 the free run takes about half as many points again and comes within 0.6 degrees of the 0.1 ps run at ss_cold. The write and write_step benches run at reltol 3e-5, and write_step's reference is a 0.1 ps maximum step, tighter than the 0.3 ps of the plan, because the 0.3 ps run was itself further from the 0.1 ps run than the free run was.
+
+## Step control of the step check
+
+With the core extracted and the chain retuned, the write_step bench read a step_check_deg of 1.028 degrees at ff_cold, above its 1 degree row. Its log and the write bench's log differ in one line: the write bench prints "Reducing trtol to 1 for xspice 'A' devices", because it holds the cosimulated logic and its bridges, while write_step drives the kit buffers from plain sources and kept ngspice's default trtol of 7. The free step that write_step checked was therefore coarser than the write bench's own. write_step now sets trtol=1, which is the write bench's step control, and reads 0.043 degrees at ff_cold (`signoff sim signoff/orastep.toml write_step --corner ff_cold`), with 86,000 accepted points against 45,000 before. Tightening reltol to 2e-5 at trtol 7 had read 0.78 degrees.
