@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all cosim tone vce layout test tt signoff clean crossed
+.PHONY: all cosim tone vce layout pictures test tt signoff clean crossed
 
 PYTHON_EXE ?= python3
 LAYOUT_CELLS := diff_buffer gilbert
@@ -48,11 +48,17 @@ $(BUILD)/layout/%.gds: layout/%.py layout/kit.py cells/%.spice
 	mkdir -p $(BUILD)/layout
 	PYTHONPATH=. $(PYTHON_EXE) layout/$*.py $@
 
+# pictures of the drawn cells for the documents, committed
+pictures: layout
+	for cell in $(LAYOUT_CELLS); do \
+		PYTHONPATH=. $(PYTHON_EXE) layout/$$cell.py $(BUILD)/layout/$$cell.gds --png doc/layout_$$cell.png || exit 1; \
+	done
+
 test:
 	$(PYTHON) -m pytest -q
 
 # main benches at the typical corner, then the table
-TT_BENCHES := sparams write vce power noise
+TT_BENCHES := sparams compression write vce power noise
 
 tt: all
 	for bench in $(TT_BENCHES); do \
@@ -62,8 +68,10 @@ tt: all
 		cat $(BUILD)/signoff/orastep.sim.$$bench/spec/table.md; echo; \
 	done
 
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	signoff run signoff/orastep.toml
+	status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # short benches at crossed corners, outside ci
 # the locked corners run too, for comparison only, so their misses are left to the sign-off

@@ -1,10 +1,9 @@
 import argparse
-import os
 import sys
 
 import klayout.db as db
 
-from layout.kit import new_layout, pcell, schematic_devices
+from layout.kit import new_layout, pcell, schematic_devices, write_png
 
 SCHEMATIC = "cells/diff_buffer.spice"
 CELL = "diff_buffer"
@@ -98,23 +97,12 @@ class Drawing:
     def device(self, kit_name, params):
         key = (kit_name, tuple(sorted(params.items())))
         if key not in self.cells:
-            cell = pcell(self.layout, kit_name, **params)
-            if cell.bbox().empty():
-                fail(f"the kit's {kit_name} drew nothing for {params}")
-            self.cells[key] = cell
+            self.cells[key] = pcell(self.layout, kit_name, **params)
         return self.cells[key]
 
     def via_stack(self, bottom, top, columns, rows, top_columns=1, top_rows=1):
-        # via_stack takes whole numbers, which kit.pcell would pass as strings
-        params = {"b_layer": bottom, "t_layer": top, "vn_columns": columns, "vn_rows": rows,
-                  "vt1_columns": top_columns, "vt1_rows": top_rows}
-        key = ("via_stack", tuple(sorted(params.items())))
-        if key not in self.cells:
-            cell = self.layout.create_cell("via_stack", "SG13_dev", params)
-            if cell is None or cell.bbox().empty():
-                fail(f"the kit's via_stack drew nothing for {params}")
-            self.cells[key] = cell
-        return self.cells[key]
+        return self.device("via_stack", {"b_layer": bottom, "t_layer": top, "vn_columns": columns,
+                                         "vn_rows": rows, "vt1_columns": top_columns, "vt1_rows": top_rows})
 
     def extent(self, cell, spec=None):
         """A cell's box, or one layer's, with x taken from the middle of the cell."""
@@ -284,24 +272,6 @@ def draw(kit):
     # origin at the foot of the axis
     top.transform(db.DTrans(db.DVector(0, -rail_bottom)))
     return layout, top
-
-
-def write_png(gds, path):
-    import klayout.lay as lay
-
-    properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                              "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
-    if not os.path.isfile(properties):
-        fail(f"no layer properties at {properties}")
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.load_layout(gds, False)
-    view.load_layer_props(properties)
-    view.max_hier()
-    view.zoom_fit()
-    box = view.active_cellview().cell.dbbox()
-    view.save_image(path, 600, round(600 * box.height() / box.width()))
 
 
 def main():

@@ -1,5 +1,4 @@
 import argparse
-import os
 import sys
 
 import klayout.db as db
@@ -97,13 +96,8 @@ class Sheet:
 
     def stack(self, x, y, bottom, top):
         if (bottom, top) not in self.stacks:
-            # kit.pcell passes strings, which the via_stack PCell cannot count with
-            params = {"b_layer": bottom, "t_layer": top, "vn_columns": 2, "vn_rows": 2,
-                      "vt1_columns": 1, "vt1_rows": 1}
-            cell = self.layout.create_cell("via_stack", "SG13_dev", params)
-            if cell is None:
-                raise SystemExit("layout: SG13_dev has no PCell via_stack")
-            self.stacks[bottom, top] = cell
+            self.stacks[bottom, top] = kit.pcell(self.layout, "via_stack", b_layer=bottom, t_layer=top,
+                                                 vn_columns=2, vn_rows=2, vt1_columns=1, vt1_rows=1)
         self.top.insert(db.DCellInstArray(self.stacks[bottom, top].cell_index(), db.DTrans(snap(x), snap(y))))
 
     def pin(self, metal, net, x, y, half=0.25):
@@ -341,18 +335,6 @@ def draw(devices):
     return sheet
 
 
-def picture(gds, png):
-    import klayout.lay as lay
-
-    view = lay.LayoutView()
-    view.load_layout(gds, True)
-    view.load_layer_props(os.path.join(kit.KLAYOUT_TECH, "tech", "sg13g2.lyp"))
-    view.max_hier()
-    view.zoom_fit()
-    box = view.box()
-    view.save_image(png, 600, max(1, round(600 * box.height() / box.width())))
-
-
 def main():
     parser = argparse.ArgumentParser(description="Draw the Gilbert cell from the kit's PCells.")
     parser.add_argument("gds")
@@ -362,7 +344,7 @@ def main():
     sheet = draw(kit.schematic_devices(args.schematic, "gilbert"))
     sheet.layout.write(args.gds)
     if args.png:
-        picture(args.gds, args.png)
+        kit.write_png(args.gds, args.png)
 
 
 if __name__ == "__main__":

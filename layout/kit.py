@@ -31,11 +31,37 @@ def new_layout(top):
 
 
 def pcell(layout, name, **params):
-    """A kit device as a cell of layout; parameters are given as strings, such as w='2u'."""
-    cell = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
+    """A kit device as a cell of layout.
+
+    Sizes are given as strings, such as w='4u', and counts as whole numbers,
+    because via_stack compares its counts with integers and draws nothing
+    from strings.
+    """
+    values = {key: value if isinstance(value, int) else str(value) for key, value in params.items()}
+    cell = layout.create_cell(name, "SG13_dev", values)
     if cell is None:
         raise SystemExit(f"layout: SG13_dev has no PCell {name}")
+    if cell.bbox().empty():
+        raise SystemExit(f"layout: the kit's {name} drew nothing for {values}")
     return cell
+
+
+def write_png(gds, path, width=600):
+    """A picture of a GDS with the kit's layer colours."""
+    import klayout.lay as lay
+
+    properties = os.path.join(KLAYOUT_TECH, "tech", "sg13g2.lyp")
+    if not os.path.isfile(properties):
+        raise SystemExit(f"layout: no layer properties at {properties}")
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.load_layout(gds, False)
+    view.load_layer_props(properties)
+    view.max_hier()
+    view.zoom_fit()
+    box = view.active_cellview().cell.dbbox()
+    view.save_image(path, width, max(1, round(width * box.height() / box.width())))
 
 
 def schematic_devices(path, subcircuit):
