@@ -2,7 +2,7 @@
 
 orastep is a 2-bit active phase-shifting element for the transmit side of a 110 GHz point-to-point radio, one element per antenna, in IHP SG13G2. It takes the distributed carrier from 50 ohm and drives the differential 100 ohm input of the antenna driver at 0, 90, 180 or 270 degrees. It runs from 2.5 V (2.375 to 2.625 V) over 0 to 85 C, and a small SystemVerilog block loads its phase word and enable from a 50 MHz control bus.
 
-The circuits are hand-written SPICE on the kit's npn13G2, rsil, rppd and cap_cmim, with lumped inductors and a lumped balun (Q of 15 at 110 GHz), because the kit has no inductor model.
+The circuits are hand-written SPICE on the kit's npn13G2, rsil, rppd and cap_cmim, with lumped inductors and a lumped balun (Q of 15 at 110 GHz), because the kit has no inductor model. The differential buffer and the Gilbert cell are drawn in KLayout from the kit's PCells, and every row of the element is simulated with those two cells extracted.
 
 ## Block diagram
 
@@ -19,33 +19,40 @@ State k gives an insertion phase k x 90 degrees ahead of state 0. Bit 0 of the p
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/orastep.toml` as .ci/run ran it on a clean clone of commit 9d59811 on 2026-12-19 (signoff 1.6c). Its last line was SIGNOFF OPEN: every row that failed is on the pending list. Every figure comes from the schematic, with estimated wire loads. No block is drawn yet, and the model and the logic's own benches are not built, so their rows are not measured. The last four rows are the project's own, taken from the design review.
+The table is spec/table.md of `signoff run signoff/orastep.toml` as .ci/run ran it on a clean clone of commit ceb170d on 2026-12-20 (signoff 1.6c). The whole .ci/run took 18 min 33 s on 8 cores. Its last line was SIGNOFF OPEN: every row that failed is on the pending list. Every figure of the element comes from the schematic with the differential buffer and the Gilbert cell extracted from their layouts (capacitance only) and estimated wire loads elsewhere. The model and the logic's own benches are not built, so their rows are not measured. The last seven rows are the project's own, taken from the design reviews.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| RMS phase error over the four states at 110 GHz | at most 10 | 0.64402 | deg | ff_cold | 0.51208 | 0.64402 | met on the schematic |
-| RMS gain error over the four states at 110 GHz | at most 1.5 | 0.86011 | dB | ff_hot | 0.041542 | 0.86011 | met on the schematic |
-| Gain from input to differential output at 110 GHz, lowest state | at least -2 | 1.9324 | dB | ss_hot | 1.9324 | 22.981 | met on the schematic |
-| Input S11 from 105 to 115 GHz, every state | at most -8 | -10.418 | dB | ss_hot | -13.216 | -10.418 | met on the schematic |
-| Output phase 1 ns after the register loads a new word, from its new state | at most 10 | 1.933 | deg | ss_hot | 0.4288 | 1.933 | met on the schematic |
-| Rollett K from 1 to 200 GHz, every state, above 1 | at least 1 | 3711.9 |  | ff_cold | 3711.9 | 24226 | met on the schematic |
-| Rollett \|delta\| from 1 to 200 GHz, every state, below 1 | at most 1 | 0.85949 |  | ff_hot | 0.80794 | 0.85949 | met on the schematic |
-| Supply power, enable high | at most 115 | 109.06 | mW | tt | 109.06 | 109.06 | met on the schematic |
-| Largest HBT collector-emitter voltage at the high supply and 85 C, every state | at most 1.5 | 1.4512 | V | ff_hot temp=85 vdd=2.625 | 1.4104 | 1.4512 | met on the schematic |
+| RMS phase error over the four states at 110 GHz | at most 10 | 1.5042 | deg | tt | 0.87861 | 1.5042 | met on the schematic |
+| RMS gain error over the four states at 110 GHz | at most 1.5 | 0.99846 | dB | ff_cold | 0.1272 | 0.99846 | met on the schematic |
+| Gain from input to differential output at 110 GHz, lowest state | at least -2 | 1.7158 | dB | ss_hot | 1.7158 | 23.606 | met on the schematic |
+| Input S11 from 105 to 115 GHz, every state | at most -8 | -10.524 | dB | ss_hot | -11.179 | -10.524 | met on the schematic |
+| Output phase 1 ns after the register loads a new word, from its new state | at most 10 | 2.273 | deg | ss_hot | 0.523 | 2.273 | met on the schematic |
+| Rollett K from 1 to 200 GHz, every state, above 1 | at least 1 | 3690.8 |  | ff_cold | 3690.8 | 23721 | met on the schematic |
+| Rollett \|delta\| from 1 to 200 GHz, every state, below 1 | at most 1 | 0.81803 |  | ff_hot | 0.7578 | 0.81803 | met on the schematic |
+| Supply power, enable high | at most 115 | 110.52 | mW | tt | 110.52 | 110.52 | met on the schematic |
+| Largest HBT collector-emitter voltage at the high supply and 85 C, every state | at most 1.5 | 1.4425 | V | ff_hot temp=85 vdd=2.625 | 1.4042 | 1.4425 | met on the schematic |
 | States reached by whole-circuit writes, typical corner | at least 4 | 4 |  | tt | 4 | 4 | met on the schematic |
 | States reached by whole-circuit writes | at least 4 | 4 |  | tt | 4 | 4 | met on the schematic |
+| RMS phase error over the four states at 110 GHz, every sample of the mismatch run | at most 10 | 7.2342 | deg | tt sample 10 | 0.6136 | 7.2342 | met on the schematic |
+| RMS gain error over the four states at 110 GHz, every sample of the mismatch run | at most 1.5 | 0.47492 | dB | tt sample 18 | 0.086144 | 0.47492 | met on the schematic |
 | Model RMS phase error at 110 GHz against the transistors | at most 2 |  | deg |  |  |  | not measured |
 | Failures of the self-checking logic bench | at most 0 |  |  |  |  |  | not measured |
 | Failures of the reset test, any unknown output included | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Routing violations of the logic | at most 0 |  |  |  |  |  | not measured |
-| Sigma of the RMS phase error over the mismatch run | at most 3 | 2.732 | deg | tt, sigma of 20 samples | 2.732 | 2.732 | met on the schematic (stretch) |
-| Noise figure at 110 GHz, from .noise | at most 15 | 12.66 | dB | tt | 12.66 | 12.66 | met on the schematic (stretch) |
-| Selector isolation of the unselected path, 105 to 115 GHz, both states | at least 29 | 33.569 | dB | ss_hot | 33.569 | 36.384 | met on the schematic |
-| Clock edge to switch driver output, whole-circuit write | at most 0.7 | 0.7139 | ns | ss_hot | 0.3343 | 0.7139 | missed on the schematic |
-| Output phase change across a write to another element's address | at most 1 | 0.02922 | deg | tt | 0.002327 | 0.02922 | met on the schematic |
-| State step and settling of the write bench's step control against a fixed 0.1 ps step | at most 1 | 0.5936 | deg | ss_cold | 0.09326 | 0.5936 | met on the schematic |
+| Sigma of the RMS phase error over the mismatch run | at most 3 | 1.9026 | deg | tt, sigma of 20 samples | 1.9026 | 1.9026 | met on the schematic (stretch) |
+| Noise figure at 110 GHz, from .noise | at most 15 | 13.37 | dB | tt | 13.37 | 13.37 | met on the schematic (stretch) |
+| Selector isolation of the unselected path, 105 to 115 GHz, both states | at least 29 | 33.302 | dB | ss_hot | 33.302 | 36.034 | met on the schematic |
+| Clock edge to switch driver output, whole-circuit write | at most 0.7 | 0.6982 | ns | ss_hot | 0.3239 | 0.6982 | met on the schematic |
+| Output phase change across a write to another element's address | at most 1 | 0.03181 | deg | ss_hot | 0.009641 | 0.03181 | met on the schematic |
+| State step and settling of the write bench's step control against a fixed 0.1 ps step | at most 1 | 0.1718 | deg | ss_hot | 0.04311 | 0.1718 | met on the schematic |
+| Largest change of differential gain from 105 to 115 GHz, every state | at most 3 | 2.3087 | dB | ss_hot | 1.1651 | 2.3087 | met on the schematic |
+| Largest gain from 1 to 200 GHz above the 110 GHz gain of the same state | at most 3 | 0.90325 | dB | ss_hot | 0.10793 | 0.90325 | met on the schematic |
+| Input 1 dB compression point at 110 GHz | at least -15 | -28.63 | dBm | ff_cold | -28.63 | -10.92 | missed on the schematic |
+
+The input compression row is out of reach with this architecture: the gain at 110 GHz spreads by about 22 dB from ss_hot to ff_cold, and the output compresses near -4 dBm, so the input 1 dB point reads -28.6 dBm at ff_cold and -10.9 dBm at ss_hot. Three attempts are recorded in doc/notes/input_compression.md, and the row stands in signoff/pending.
 
 ## Ports
 
@@ -74,21 +81,35 @@ The control block, rtl/element_control.sv, loads phase[1:0] and enable from data
 | phase | 2 | out | bit 0 is sel_q, bit 1 is invert |
 | enable | 1 | out | bias enable |
 
+## Drawn core
+
+Each cell is drawn by one script in layout/ (`make layout`), which reads every device size from the cell's schematic, so a resize needs no edit of the script. The GDS is built, never committed. Each cell has its own configuration of kind analog, which checks DRC with the kit's KLayout deck and LVS against the schematic, extracts the wiring capacitance, and simulates the element's S-parameters with that cell extracted and the other blocks as schematics.
+
+| Cell | Size (um) | Devices | Arrangement | Wiring capacitance (fF) | DRC | LVS |
+|---|---|---|---|---|---|---|
+| diff_buffer | 47.9 x 64.1 | 4 npn13G2, 3 rsil, 2 rppd, 1 cap_cmim | input and cascode pairs mirrored about the axis, tail resistor on it | 84.2 | 0 errors | match |
+| gilbert | 109.1 x 98.7 | 9 npn13G2, 8 rsil, 6 rppd, 7 cap_cmim | quad common-centroid on a 2 x 2 grid, input and sink pairs mirrored, equal output and switch lines | 253.9 | 0 errors | match |
+
+The figures come from `signoff run signoff/orastep_diff_buffer.toml` and `signoff run signoff/orastep_gilbert.toml` in the same CI run, both SIGNOFF PASS. With the differential buffer extracted, the lowest-state gain at 110 GHz is 1.90 dB at ss_hot against the -2 dB limit. With the Gilbert cell extracted, the RMS phase error is 1.51 degrees at worst (tt) against 10 degrees. Both are taken over tt, ss_hot and ff_cold with the other blocks as schematics. The planted layout fault, two quad collectors exchanged, is caught by LVS. The pictures are written by the drawing scripts (`make pictures`).
+
+![differential buffer](doc/layout_diff_buffer.png) ![Gilbert cell](doc/layout_gilbert.png)
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written subcircuit a block, and element.spice, the level above them |
+| layout/ | the drawing scripts of the differential buffer and the Gilbert cell |
 | rtl/ | the control logic and its d_cosim wrapper |
 | benches/ | ngspice decks, their include files and the Python post scripts |
 | measure/ | measurement code: S-parameter files, mixed mode, Rollett K, I/Q demodulation |
-| tests/ | tests of the measurement code, with the inputs that the project writes in tests/cases/ |
-| signoff/ | the signoff configuration, the locked limits and the pending list |
+| tests/ | tests of the measurement code, with the inputs that the project writes in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | the three sign-off configurations, the locked limits and the pending list |
 | doc/ | the design review table and the design notes |
 
 ## Use
 
-The project needs ngspice 45 with XSPICE and d_cosim, Verilator, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 with the packages in requirements.txt, and `signoff`, the project's sign-off tool. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 with XSPICE and d_cosim, Verilator, KLayout with its Python module, Magic and Netgen, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 with the packages in requirements.txt, and `signoff`, the project's sign-off tool. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Run the main benches at the typical corner and print the table:
 
@@ -98,7 +119,9 @@ Run the tests (this is the command that CI runs):
 
     make test
 
-`make all` builds the Verilator library for d_cosim and the generated bench inputs (the gated tone and the vce bench's device list), and `make signoff` runs the whole sign-off. CI (.ci/run) installs the packages, builds from source, runs `make test`, prints signoff/pending and runs `signoff run signoff/orastep.toml`.
+`make all` builds the Verilator library for d_cosim, the generated bench inputs (the gated tone and the vce bench's device list) and the GDS of the drawn cells, and `make signoff` runs the whole sign-off of every configuration. CI (.ci/run) installs the packages, builds from source, runs `make test`, prints signoff/pending and runs `signoff run` whole on signoff/orastep.toml, signoff/orastep_diff_buffer.toml and signoff/orastep_gilbert.toml.
+
+`make crossed` runs the short benches at crossed corners of process, supply, temperature and passives against transistors. CI does not run it; its last results are in doc/notes/crossed_corners.md.
 
 ## Open items
 

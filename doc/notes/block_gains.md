@@ -15,7 +15,7 @@ Every gm stage spreads by 5 to 6 dB from ss_hot to ff_cold, more than the 4.3 dB
 
 ## Element, every state and corner
 
-Transducer gain at 110 GHz from the sparams bench of `signoff run signoff/orastep.toml` (schematic, with the differential buffer and Gilbert cell extracted), in dB.
+Transducer gain at 110 GHz from the sparams bench of `signoff run signoff/orastep.toml` as .ci/run ran it on a clean clone of commit ceb170d (schematic, with the differential buffer and Gilbert cell extracted), in dB.
 
 | Corner | State 0 | State 1 | State 2 | State 3 |
 |---|---|---|---|---|

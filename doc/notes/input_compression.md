@@ -14,6 +14,16 @@ Each attempt was run with `signoff sim signoff/orastep.toml compression --corner
 
 Attempt 3 also read -15.94 dBm at tt. It was not kept, because the extracted core takes about 1 dB off the gain at ss_hot, which would leave less than 1 dB to the -2 dB limit of the specification. The element keeps the sizes of attempt 1, retuned after extraction.
 
+## The element as kept
+
+With the differential buffer and the Gilbert cell extracted, the compression bench of `signoff run signoff/orastep.toml` (.ci/run on a clean clone of commit ceb170d) reads:
+
+| Corner | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| p1db_dbm | -19.88 | -15.27 | -10.92 | -23.31 | -28.63 |
+
+Only ss_hot meets the row.
+
 ## Why the row is out of reach
 
 The three attempts put the output 1 dB compression point at -4 dBm each time (input point plus gain less 1 dB), which is what 4 mA in each quad branch gives into 50 ohm a side. An input point of -15 dBm at ff_cold therefore needs no more than about 12 dB of gain there, while the specification holds the gain at ss_hot to -2 dB or more. The gain at 110 GHz spreads by 21 to 23 dB between those corners in every attempt, because each of the three gm stages (CE buffer, differential buffer and Gilbert input pair) follows the HBT's current gain at 110 GHz, which runs from 2.26 at ss_hot to 3.72 at ff_cold, and the input capacitance of each detunes the tuned node ahead of it. Degeneration and retuning moved the spread by less than 2 dB. Raising the output point by the missing 8 dB would take about 2.5 times the quad current, some 30 mW more than the 115 mW that the specification allows at typical.
