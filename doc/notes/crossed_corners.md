@@ -71,7 +71,7 @@ These figures have no row and are recorded for reference.
 
 Slow passives against fast HBTs take the least real part of the diff_buffer's common-mode input impedance, from 1 to 200 GHz, down to 1.1 ohm at rc_wcs_hbt_bcs_hot_high and 2.0 ohm at rc_wcs_hbt_bcs_cold_high. It stays positive. With the schematic diff_buffer (the same run with --schematic) the same crossings give 22.5 and 19.5 ohm, and most of the margin is lost in the drawn cell.
 
-The DC collector-emitter voltage of the gilbert quad in the back bench exceeds 1.5 V at 0 C and 2.625 V with slow HBTs (1.505 V at ss_cold_high, 1.510 V at rc_bcs_hbt_wcs_cold_high). The specification holds that voltage at the high supply and 85 C only, where the largest DC value is 1.448 V. The vce bench, which adds the signal swing, runs every locked process corner at 2.625 V and 85 C, but not the rc_bcs_hbt_wcs combination, and that crossing's VCE with signal is not measured. Note that its DC value is only 0.05 V under the limit. The element's vce bench was therefore run once at that crossing and at ss_hot_high, from a copy of benches/crossed/crossed.toml with the vce bench and a 1.5 V row added (`signoff sim CONFIG vce --corner rc_bcs_hbt_wcs_hot_high,ss_hot_high`, at 58521f3's circuits). The largest collector-emitter voltage of any of the 37 HBTs, with the rated tone and every write, was 1.396 V and 1.404 V. In the element the quad is fed through its 25 ohm drop, which the back bench's fixture lacks.
+The DC collector-emitter voltage of the gilbert quad in the back bench exceeds 1.5 V at 0 C and 2.625 V with slow HBTs (1.505 V at ss_cold_high, 1.510 V at rc_bcs_hbt_wcs_cold_high). The specification holds that voltage at the high supply and 85 C only, where the largest DC value is 1.448 V. The vce bench, which adds the signal swing, runs every locked process corner at 2.625 V and 85 C, but not the rc_bcs_hbt_wcs combination, and that crossing's VCE with signal is not measured. Note that its DC value is only 0.05 V under the limit. The element's vce bench was therefore run once at that crossing and at ss_hot_high, from a copy of benches/crossed/crossed.toml with the vce bench and a 1.5 V row added (`signoff sim CONFIG vce --corner rc_bcs_hbt_wcs_hot_high,ss_hot_high`, on the circuits of commit fba56cb). The largest collector-emitter voltage of any of the 37 HBTs, with the rated tone and every write, was 1.396 V and 1.404 V. In the element the quad is fed through its 25 ohm drop, which the back bench's fixture lacks.
 
 ## Log messages
 
