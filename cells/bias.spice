@@ -2,7 +2,8 @@
 
 * master and beta helper
 * the master is one emitter of the differential buffer's pair with eight times its shared
-* tail resistor, so bline is that pair's bias; the other stages take taps of a chain below it
+* tail resistor and four times its own emitter resistor, so bline is that pair's bias; the
+* other stages take taps of a chain below it
 xr_master_c iref master_c gnd rppd w=2u l=3.6u ; 500 ohm, so the master's vce stays under 1.3 V
 xq_master master_c bline_base master_e gnd npn13G2 Nx=1 ; 1.125 mA from iref
 xr_master master_e gnd gnd rsil w=1.25u l=37.6u ; 216 ohm, the pair's tail and emitter drops scaled by 4

@@ -39,7 +39,7 @@ xq10 out_n sw_n quad_b gnd npn13G2 Nx=2
 xq11 out_p sw_p quad_b gnd npn13G2 Nx=2
 xrsh_p vcc out_p gnd rppd w=1u l=7.42u ; 2 k, keeps the output resistance positive below 6 ghz
 xrsh_n vcc out_n gnd rppd w=1u l=7.42u
-xcsw_p sw_p gnd cap_cmim w=10u l=10u ; 0.15 pF, 75 ps with the 500 ohm driver
+xcsw_p sw_p gnd cap_cmim w=10u l=10u ; 0.15 pF, 56 ps with the 375 ohm driver
 xcsw_n sw_n gnd cap_cmim w=10u l=10u
 
 .ends gilbert

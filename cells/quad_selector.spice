@@ -8,7 +8,7 @@ xq_dump_q dump sel_n in_q 0 npn13G2 Nx=4
 * each select line is shorted at 110 ghz by a series-resonant trap, because the on dump device
 * sharing the line would otherwise write its base current onto the on output device (about 29 db isolation
 * with a plain 150 ff bypass). the rsil across the inductor keeps the trap lossy above the band for stability.
-xc_sel_p sel_p trap_p cap_cmim w=9u l=9u ; 120 ff, 60 ps with the 500 ohm driver
+xc_sel_p sel_p trap_p cap_cmim w=9u l=9u ; 120 ff, 45 ps with the 375 ohm driver
 xl_sel_p trap_p 0 inductor l=17p
 xr_sel_p trap_p 0 0 rsil w=1u l=8u ; 65 ohm
 xc_sel_n sel_n trap_n cap_cmim w=9u l=9u
