@@ -44,7 +44,7 @@ $(BUILD)/vce/saves.inc: benches/hbt_saves.py benches/logic.inc cells/*.spice mea
 # drawn core, from the kit's pcells
 layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
 
-$(BUILD)/layout/%.gds: layout/%.py layout/kit.py cells/%.spice
+$(BUILD)/layout/%.gds: layout/%.py layout/kit.py measure/netlist.py cells/%.spice
 	mkdir -p $(BUILD)/layout
 	PYTHONPATH=. $(PYTHON_EXE) layout/$*.py $@
 
