@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all cosim tone vce layout pictures test tt signoff clean crossed
+.PHONY: all cosim tone vce layout pictures test tt signoff clean crossed logic reset flow plots tables
 
 PYTHON_EXE ?= python3
 LAYOUT_CELLS := diff_buffer gilbert
@@ -56,6 +56,24 @@ pictures: layout
 
 test:
 	$(PYTHON) -m pytest -q
+
+# the control logic's own benches and its flow, each into build/NAME
+logic reset:
+	bash tb/$@.sh
+
+flow:
+	$(PYTHON) flow/run.py
+
+# the datasheet's plots and tables, from one signoff run of the element
+RUN ?= $(BUILD)/signoff/orastep
+
+plots:
+	test -n "$(RUN_NAME)" || { echo "plots: give RUN_NAME, the run that $(RUN) holds"; exit 1; }
+	$(PYTHON) doc/plots.py $(RUN) --out doc/plots --run-name "$(RUN_NAME)"
+
+tables:
+	$(PYTHON) doc/characteristics.py $(RUN)
+	$(PYTHON) doc/run_times.py $(RUN)
 
 # main benches at the typical corner, then the table
 TT_BENCHES := sparams compression write vce power noise

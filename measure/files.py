@@ -71,6 +71,22 @@ def read_sp_wrdata(path, ports=3):
     return frequency, s.reshape(-1, ports, ports)
 
 
+def read_complex_wrdata(path, vectors):
+    """Read ngspice wrdata output of complex vectors of an ac analysis.
+
+    Each vector is written as frequency, real and imaginary columns. Returns
+    the frequencies in Hz and the values with shape (vectors, points).
+    """
+    table = _read_numeric_table(path)
+    width = table.shape[1]
+    if width != 3 * vectors:
+        raise MeasureError(f"{path}: {width} columns, expected {3 * vectors} for {vectors} complex vectors")
+
+    frequency = _shared_axis(path, table[:, 0::3], "frequency")
+
+    return frequency, (table[:, 1::3] + 1j * table[:, 2::3]).T.copy()
+
+
 def read_real_wrdata(path, vectors=None):
     """Read ngspice wrdata output of real vectors (time, value pairs).
 

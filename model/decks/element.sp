@@ -1,0 +1,24 @@
+orastep model reference: the element's s-parameters in its four states
+
+.include $ROOT/cells/element.spice
+.include $ROOT/benches/supplies.inc
+.include $ROOT/benches/nodeset.inc
+.include $ROOT/benches/static_control.inc
+
+* ports: rf input, and the driver input behind its dc blocks
+vport_in rf_in 0 dc 0 ac 1 portnum 1 z0 50
+vport_p load_p 0 dc 0 ac 0 portnum 2 z0 50
+vport_n load_n 0 dc 0 ac 0 portnum 3 z0 50
+
+.control
+let vddd_level = @vddd_src[dc]
+foreach state 0 1 2 3
+  let sel_level = vddd_level * ($state % 2)
+  let inv_level = vddd_level * floor($state / 2)
+  alter vsel dc = sel_level
+  alter vinv dc = inv_level
+  sp lin 11 105e9 115e9
+  wrdata element_state{$state}.txt S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
+end
+.endc
+.end
