@@ -19,7 +19,7 @@ State k gives an insertion phase k x 90 degrees ahead of state 0. Bit 0 of the p
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/orastep.toml` as .ci/run ran it on a clean clone of commit ceb170d on 2026-12-20 (signoff 1.6c). The whole .ci/run took 18 min 33 s on 8 cores. Its last line was SIGNOFF OPEN: every row that failed is on the pending list. Every figure of the element comes from the schematic with the differential buffer and the Gilbert cell extracted from their layouts (capacitance only) and estimated wire loads elsewhere. The model and the logic's own benches are not built, so their rows are not measured. The last seven rows are the project's own, taken from the design reviews.
+The table is spec/table.md of `signoff run signoff/orastep.toml` as .ci/run ran it on a clean clone of commit 326de73 on 2026-12-20 (signoff 1.6c). The whole .ci/run took 15 min 47 s on 8 cores. Its last line was SIGNOFF OPEN: the one row that failed, input compression, is on the pending list as out of reach. Every figure of the element comes from the schematic with the differential buffer and the Gilbert cell extracted from their layouts (capacitance only) and estimated wire loads elsewhere. The model row compares the model with the same netlist, and the logic rows come from the RTL and the routed control block. The last seven rows are the project's own, taken from the design reviews. The datasheet, doc/datasheet.md, gives the same run with its sources, curves, model, logic and simulation times.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -36,12 +36,12 @@ The table is spec/table.md of `signoff run signoff/orastep.toml` as .ci/run ran 
 | States reached by whole-circuit writes | at least 4 | 4 |  | tt | 4 | 4 | met on the schematic |
 | RMS phase error over the four states at 110 GHz, every sample of the mismatch run | at most 10 | 7.2342 | deg | tt sample 10 | 0.6136 | 7.2342 | met on the schematic |
 | RMS gain error over the four states at 110 GHz, every sample of the mismatch run | at most 1.5 | 0.47492 | dB | tt sample 18 | 0.086144 | 0.47492 | met on the schematic |
-| Model RMS phase error at 110 GHz against the transistors | at most 2 |  | deg |  |  |  | not measured |
-| Failures of the self-checking logic bench | at most 0 |  |  |  |  |  | not measured |
-| Failures of the reset test, any unknown output included | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Routing violations of the logic | at most 0 |  |  |  |  |  | not measured |
+| Model RMS phase error at 110 GHz against the transistors | at most 2 | 0.12723 | deg | ss_hot | 0.066398 | 0.12723 | met on the schematic |
+| Failures of the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Failures of the reset test, any unknown output included | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack of the routed logic, slow and fast corners | at least 0 | 13.738 | ns | tt | 13.738 | 13.738 | met |
+| Worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.14305 | ns | tt | 0.14305 | 0.14305 | met |
+| Routing violations of the logic | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Sigma of the RMS phase error over the mismatch run | at most 3 | 1.9026 | deg | tt, sigma of 20 samples | 1.9026 | 1.9026 | met on the schematic (stretch) |
 | Noise figure at 110 GHz, from .noise | at most 15 | 13.37 | dB | tt | 13.37 | 13.37 | met on the schematic (stretch) |
 | Selector isolation of the unselected path, 105 to 115 GHz, both states | at least 29 | 33.302 | dB | ss_hot | 33.302 | 36.034 | met on the schematic |
@@ -52,7 +52,11 @@ The table is spec/table.md of `signoff run signoff/orastep.toml` as .ci/run ran 
 | Largest gain from 1 to 200 GHz above the 110 GHz gain of the same state | at most 3 | 0.90325 | dB | ss_hot | 0.10793 | 0.90325 | met on the schematic |
 | Input 1 dB compression point at 110 GHz | at least -15 | -28.63 | dBm | ff_cold | -28.63 | -10.92 | missed on the schematic |
 
-The input compression row is out of reach with this architecture: the gain at 110 GHz spreads by about 22 dB from ss_hot to ff_cold, and the output compresses near -4 dBm, so the input 1 dB point reads -28.6 dBm at ff_cold and -10.9 dBm at ss_hot. Three attempts are recorded in doc/notes/input_compression.md, and the row stands in signoff/pending.
+The input compression row is out of reach with this architecture: the gain at 110 GHz spreads by about 24 dB from ss_hot to ff_cold, and the output compresses near -4 dBm, so the input 1 dB point reads -28.6 dBm at ff_cold and -10.9 dBm at ss_hot. Three attempts are recorded in doc/notes/compression and analysed in doc/notes/input_compression.md, and the row stands in signoff/pending.
+
+## Model
+
+model/ gives the gain error, phase error and noise figure of each state from 105 to 115 GHz as a cascade of complex block gains: the RC-CR split at the buffer bases, the selector's selected and leaking paths, the balun's two secondary ends, the differential buffer's mixed-mode gains and the Gilbert cell's gains in each polarity, with the noise by Friis from each block's own devices. The model bench simulates the four block decks in model/decks at the corner, builds the model, simulates the element's four states with the same netlist, and prints the gap between the two RMS phase errors at 110 GHz. In the run above the gap is 0.13 degrees at worst (ss_hot) against the 2 degree limit.
 
 ## Ports
 
@@ -101,15 +105,18 @@ The figures come from `signoff run signoff/orastep_diff_buffer.toml` and `signof
 | cells/ | one hand-written subcircuit a block, and element.spice, the level above them |
 | layout/ | the drawing scripts of the differential buffer and the Gilbert cell |
 | rtl/ | the control logic and its d_cosim wrapper |
+| tb/ | the self-checking logic testbench (Verilator), the reset test (Icarus) and their run scripts |
+| flow/ | the OpenROAD flow of the control block: configuration, constraints and run script |
+| model/ | the element's model, its block decks and the model bench |
 | benches/ | ngspice decks, their include files and the Python post scripts |
 | measure/ | measurement code: S-parameter files, mixed mode, Rollett K, I/Q demodulation |
 | tests/ | tests of the measurement code, with the inputs that the project writes in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the three sign-off configurations, the locked limits and the pending list |
-| doc/ | the design review table and the design notes |
+| doc/ | the datasheet and its plots, the scripts that draw them from a sign-off run, the design review table and the design notes |
 
 ## Use
 
-The project needs ngspice 45 with XSPICE and d_cosim, Verilator, KLayout with its Python module, Magic and Netgen, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 with the packages in requirements.txt, and `signoff`, the project's sign-off tool. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 with XSPICE and d_cosim, Verilator 5.046 or later, Icarus Verilog 13 or later, Yosys and OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, KLayout with its Python module, Magic and Netgen, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 with the packages in requirements.txt, and `signoff`, the project's sign-off tool. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Run the main benches at the typical corner and print the table:
 
@@ -119,7 +126,9 @@ Run the tests (this is the command that CI runs):
 
     make test
 
-`make all` builds the Verilator library for d_cosim, the generated bench inputs (the gated tone and the vce bench's device list) and the GDS of the drawn cells, and `make signoff` runs the whole sign-off of every configuration. CI (.ci/run) installs the packages, builds from source, runs `make test`, prints signoff/pending and runs `signoff run` whole on signoff/orastep.toml, signoff/orastep_diff_buffer.toml and signoff/orastep_gilbert.toml.
+`make all` builds the Verilator library for d_cosim, the generated bench inputs (the gated tone and the vce bench's device list) and the GDS of the drawn cells, and `make signoff` runs the whole sign-off of every configuration. CI (.ci/run) installs the packages, checks that every tool is installed, builds from source, runs `make test`, prints signoff/pending and runs `signoff run` whole on signoff/orastep.toml, signoff/orastep_diff_buffer.toml and signoff/orastep_gilbert.toml.
+
+`make logic`, `make reset` and `make flow` run the control block's testbench, reset test and flow into build/. `make plots RUN_NAME="..."` draws the datasheet's plots from the sign-off run in build/signoff/orastep (or RUN=folder), and `make tables` prints its tables of characteristics and run times.
 
 `make crossed` runs the short benches at crossed corners of process, supply, temperature and passives against transistors. CI does not run it; its last results are in doc/notes/crossed_corners.md.
 

@@ -28,4 +28,4 @@ Only ss_hot meets the row.
 
 The three attempts put the output 1 dB compression point at -4 dBm each time (input point plus gain less 1 dB), which is what 4 mA in each quad branch gives into 50 ohm a side. An input point of -15 dBm at ff_cold therefore needs no more than about 12 dB of gain there, while the specification holds the gain at ss_hot to -2 dB or more. The gain at 110 GHz spreads by 21 to 23 dB between those corners in every attempt, because each of the three gm stages (CE buffer, differential buffer and Gilbert input pair) follows the HBT's current gain at 110 GHz, which runs from 2.26 at ss_hot to 3.72 at ff_cold, and the input capacitance of each detunes the tuned node ahead of it. Degeneration and retuning moved the spread by less than 2 dB. Raising the output point by the missing 8 dB would take about 2.5 times the quad current, some 30 mW more than the 115 mW that the specification allows at typical.
 
-The row therefore stands in signoff/pending as unmet, with attempt 3's -23.69 dBm as its best figure.
+The row therefore stands in signoff/pending as unmet, with attempt 3's -23.69 dBm as its best figure. Each attempt has its own record in doc/notes/compression, which the row's out_of_reach names.

@@ -1,0 +1,266 @@
+# orastep 2-bit 110 GHz phase-shifting element
+
+orastep is an active phase-shifting unit element for the transmit side of a 110 GHz point-to-point radio, one element per antenna, in IHP SG13G2. It takes the distributed carrier from 50 ohm and drives the 100 ohm differential input of the antenna driver at 0, 90, 180 or 270 degrees. A small control block loads the phase word and an enable bit from a 50 MHz control bus. The element runs from 2.5 V and draws about 110 mW with enable high.
+
+Every figure in this document names the run that made it. The tables and plots come from the sign-off run that .ci/run made on a clean clone of commit 326de73 on 2026-12-20 (signoff 1.6c), called the reference run below.
+
+## Description
+
+```
+            +---------------------- 90 degree stage ----------------------+
+rf_in --> DC block, match, RC-CR --+--> CE buffer I --+--> selector --> balun --> differential --> Gilbert --> out_p
+ 50 ohm                            +--> CE buffer Q --+    (sel_q)     (lumped)    buffer          (invert)    out_n
+                                                                                                       100 ohm diff
+clk strobe addr id data --> element_control --> phase[1:0], enable --> kit cells --> switch drivers, bias (enable_n)
+iref --> bias master --> every stage
+```
+
+The carrier passes a DC block and a series inductor that matches the RC-CR network to 50 ohm. The RC arm lags and the CR arm leads, 90 degrees apart at 110 GHz, and each arm drives a common-emitter buffer whose base node is tuned by a shunt inductor. A current-steering HBT pair under each buffer sends its collector current either to the balun primary or to a dump, so the selector picks the I or the Q path. The balun, lumped coupled inductors with a Q of 15, converts the selected current into a differential voltage for the differential buffer, a degenerated cascode pair. The Gilbert cell takes that signal into its own degenerated input pair, couples it into the switching quad through MIM capacitors, and either passes it straight or crosses it. The two selections together give four states.
+
+| State | phase[1:0] | sel_q | invert | Path | Nominal phase (deg) |
+|---|---|---|---|---|---|
+| 0 | 00 | 0 | 0 | RC arm, straight | 0 |
+| 1 | 01 | 1 | 0 | CR arm, straight | 90 |
+| 2 | 10 | 0 | 1 | RC arm, crossed | 180 |
+| 3 | 11 | 1 | 1 | CR arm, crossed | 270 |
+
+The phase of state k is measured from state 0, so a state leads state 0 by k x 90 degrees. Switch drivers shift the 1.2 V logic levels of sel_q and invert to the selector and quad bases, which follow vcc less a fixed drop. A bias master takes the reference current and sets every stage from a tap chain. With enable low, a switched copy of the master takes most of the reference current, so every stage keeps a small standby current and no stack's middle node floats up towards vcc.
+
+## Pins
+
+| Pin | Direction | Domain | Description |
+|---|---|---|---|
+| rf_in | in | RF, 50 ohm | carrier input, DC blocked inside |
+| out_p, out_n | out | RF, 100 ohm differential | to the driver input through its DC blocks |
+| sel_q | in | 1.2 V logic | phase bit 0, from the register through sg13g2_buf_2 |
+| invert | in | 1.2 V logic | phase bit 1, from the register through sg13g2_buf_2 |
+| enable_n | in | 1.2 V logic | low enables the element, from the enable register through sg13g2_inv_2 |
+| iref | in | analog | reference current, 1.125 mA into the pin from a source tied to vcc |
+| vcc | supply | 2.5 V | analog supply |
+| vddd | supply | 1.2 V | logic supply of the kit cells and the switch drivers' references |
+| gnd | supply | 0 V | ground |
+
+## Control register
+
+The control block, rtl/element_control.sv, holds the phase word and the enable bit of one element. Every element on a bus has its own strap address on id.
+
+| Port | Width | Direction | Meaning |
+|---|---|---|---|
+| clk | 1 | in | 50 MHz control clock |
+| rst_n | 1 | in | asynchronous reset, active low |
+| strobe | 1 | in | write request, synchronous to clk |
+| addr | 4 | in | target element |
+| id | 4 | in | this element's strap address |
+| data | 3 | in | {enable, phase[1:0]} |
+| phase | 2 | out | bit 0 is sel_q, bit 1 is invert |
+| enable | 1 | out | bias enable, high enables the element |
+
+A word is loaded on the rising clock edge at which strobe is high and addr equals id on all four bits. A strobe held over several edges loads on each of them, and data or addr moving while strobe is low changes nothing. Writes to any other address leave the register as it was.
+
+Asserting rst_n clears phase and enable at once, so the element sits disabled after power-up and until its first write. The release passes a two-stage synchroniser, so the register leaves reset on the second rising edge after rst_n rises and takes its first write on the third.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| vcc | 2.375 | 2.5 | 2.625 | V |
+| vddd | 1.08 | 1.2 | 1.32 | V |
+| Ambient temperature | 0 | 27 | 85 | C |
+| iref, from a source tied to vcc | | 1.125 | | mA |
+| Carrier frequency | 105 | 110 | 115 | GHz |
+| Carrier level at rf_in | | -25 | -15 | dBm |
+| Source impedance | | 50 | | ohm |
+| Load, differential, through DC blocks | | 100 | | ohm |
+| Control clock | | 50 | | MHz |
+
+The reference current is taken as exact at every corner. -15 dBm is the rated maximum carrier level, at which the collector-emitter voltage row is run. The corners of every table are tt (2.5 V, 27 C), ss_cold (2.375 V, 0 C), ss_hot (2.375 V, 85 C), ff_hot (2.625 V, 85 C) and ff_cold (2.625 V, 0 C), with the kit's slow or fast HBT, resistor and capacitor models at the slow and fast corners.
+
+## Electrical characteristics
+
+Printed by doc/characteristics.py (`make tables`) from the reference run, which adds the source of each row to signoff's own table.
+
+| Characteristic | Limit | Worst | Unit | Corner | Source | Status |
+|---|---|---|---|---|---|---|
+| RMS phase error over the four states at 110 GHz | at most 10 | 1.5042 | deg | tt | schematic, core extracted | met on the schematic |
+| RMS gain error over the four states at 110 GHz | at most 1.5 | 0.99846 | dB | ff_cold | schematic, core extracted | met on the schematic |
+| Gain from input to differential output at 110 GHz, lowest state | at least -2 | 1.7158 | dB | ss_hot | schematic, core extracted | met on the schematic |
+| Input S11 from 105 to 115 GHz, every state | at most -8 | -10.524 | dB | ss_hot | schematic, core extracted | met on the schematic |
+| Output phase 1 ns after the register loads a new word, from its new state | at most 10 | 2.273 | deg | ss_hot | schematic, core extracted, logic in Verilator | met on the schematic |
+| Rollett K from 1 to 200 GHz, every state, above 1 | at least 1 | 3690.8 |  | ff_cold | schematic, core extracted | met on the schematic |
+| Rollett \|delta\| from 1 to 200 GHz, every state, below 1 | at most 1 | 0.81803 |  | ff_hot | schematic, core extracted | met on the schematic |
+| Supply power, enable high | at most 115 | 110.52 | mW | tt | schematic, core extracted | met on the schematic |
+| Largest HBT collector-emitter voltage at the high supply and 85 C, every state | at most 1.5 | 1.4425 | V | ff_hot temp=85 vdd=2.625 | schematic, core extracted | met on the schematic |
+| States reached by whole-circuit writes, typical corner | at least 4 | 4 |  | tt | schematic, core extracted, logic in Verilator | met on the schematic |
+| States reached by whole-circuit writes | at least 4 | 4 |  | tt | schematic, core extracted, logic in Verilator | met on the schematic |
+| RMS phase error over the four states at 110 GHz, every sample of the mismatch run | at most 10 | 7.2342 | deg | tt sample 10 | schematic, core extracted | met on the schematic |
+| RMS gain error over the four states at 110 GHz, every sample of the mismatch run | at most 1.5 | 0.47492 | dB | tt sample 18 | schematic, core extracted | met on the schematic |
+| Model RMS phase error at 110 GHz against the transistors | at most 2 | 0.12723 | deg | ss_hot | model, against the schematic, core extracted | met on the schematic |
+| Failures of the self-checking logic bench | at most 0 | 0 |  | tt | RTL, Verilator | met |
+| Failures of the reset test, any unknown output included | at most 0 | 0 |  | tt | RTL, Icarus | met |
+| Worst setup slack of the routed logic, slow and fast corners | at least 0 | 13.738 | ns | tt | routed netlist, OpenROAD | met |
+| Worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.14305 | ns | tt | routed netlist, OpenROAD | met |
+| Routing violations of the logic | at most 0 | 0 |  | tt | routed netlist, OpenROAD | met |
+| Sigma of the RMS phase error over the mismatch run | at most 3 | 1.9026 | deg | tt, sigma of 20 samples | schematic, core extracted | met on the schematic (stretch) |
+| Noise figure at 110 GHz, from .noise | at most 15 | 13.37 | dB | tt | schematic, core extracted | met on the schematic (stretch) |
+| Selector isolation of the unselected path, 105 to 115 GHz, both states | at least 29 | 33.302 | dB | ss_hot | schematic | met on the schematic |
+| Clock edge to switch driver output, whole-circuit write | at most 0.7 | 0.6982 | ns | ss_hot | schematic, core extracted, logic in Verilator | met on the schematic |
+| Output phase change across a write to another element's address | at most 1 | 0.03181 | deg | ss_hot | schematic, core extracted, logic in Verilator | met on the schematic |
+| State step and settling of the write bench's step control against a fixed 0.1 ps step | at most 1 | 0.1718 | deg | ss_hot | schematic, core extracted, logic in Verilator | met on the schematic |
+| Largest change of differential gain from 105 to 115 GHz, every state | at most 3 | 2.3087 | dB | ss_hot | schematic, core extracted | met on the schematic |
+| Largest gain from 1 to 200 GHz above the 110 GHz gain of the same state | at most 3 | 0.90325 | dB | ss_hot | schematic, core extracted | met on the schematic |
+| Input 1 dB compression point at 110 GHz | at least -15 | -28.63 | dBm | ff_cold | schematic, core extracted | missed on the schematic |
+
+Source names what was simulated. "Schematic, core extracted" is the element with the differential buffer and the Gilbert cell extracted from their layouts (capacitance only), and every other block as its hand-written schematic with estimated wire loads. The Status column is signoff's own, and its "on the schematic" covers the netlists of the element's configuration, in which the two drawn cells are their extracted layouts. The logic and flow rows have no analog corner and are printed at tt. The mismatch rows run 20 fixed seeds at tt. Stretch rows are printed and gate nothing.
+
+The input 1 dB compression point is the one row not met. The gain at 110 GHz spreads by about 24 dB from ss_hot to ff_cold, because every gm stage follows the HBT's current gain at 110 GHz, and the output compresses near -4 dBm at every corner. The input point therefore reads -28.6 dBm at ff_cold and -10.9 dBm at ss_hot against the -15 dBm limit. Three recorded attempts (doc/notes/compression) reached -23.7 dBm at best, and the row stands in signoff/pending as out of reach.
+
+Note that the nominal -25 dBm carrier already compresses the element at the fast corners. The compression bench steps its tone through -27 and -24 dBm, and in the reference run read these gain drops from the -40 dBm gain, worse of states 0 and 3:
+
+| Carrier | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| -27 dBm | 0.16 dB | 0.06 dB | 0.02 dB | 0.38 dB | 1.43 dB |
+| -24 dBm | 0.33 dB | 0.12 dB | 0.04 dB | 0.80 dB | 3.00 dB |
+
+## Typical characteristics
+
+Each plot is drawn by doc/plots.py (`make plots`) from the reference run.
+
+![Differential gain and phase of the four states](plots/gain_phase.png)
+
+![Input match and differential output match](plots/match.png)
+
+![Rollett K and |delta|](plots/stability.png)
+
+![Output phase across a write](plots/write_phase.png)
+
+![Input compression](plots/compression.png)
+
+![Model against transistors](plots/model_error.png)
+
+## Model
+
+The model (model/chain.py) gives the single-ended to differential S21 of each state, and from it the gain and phase error of each state from 105 to 115 GHz, as the product of complex block gains. With state k selecting path s (sel_q) and polarity p (invert), and E the source EMF:
+
+| Quantity | Equation |
+|---|---|
+| current into the balun | I = Q_s G_s + Q_other L_s |
+| balun secondary, differential and common mode | V_bd = I (Z_p - Z_n), V_bc = I (Z_p + Z_n) / 2 |
+| differential buffer output | V_d = A_dd V_bd + A_dc V_bc, V_c = A_cd V_bd + A_cc V_bc |
+| load voltage | V_out = G_dd,p V_d + G_dc,p V_c |
+| S21 into 100 ohm | Sds21 = sqrt(2) V_out / E |
+| noise factor, by Friis | F = 1 + sum over blocks of N_k / (4 k T R_s \|A_k\|^2) |
+
+Q_I and Q_Q are the quadrature network's outputs at the two buffer bases, G_s and L_s the selector's selected and leaking transconductances in its state, Z_p and Z_n the balun's transimpedances to each secondary end, A the differential buffer's mixed-mode gains, and G_dd,p and G_dc,p the Gilbert cell's differential and common-mode to differential gains in each polarity. N_k is the noise of block k's own devices at its output, A_k the gain from E to that output, and R_s the 50 ohm source.
+
+The block figures come from four block decks in model/decks, which the model bench simulates at the corner through the same header and netlist as the element's rows, each block loaded by its real next stage.
+
+| Deck | Block | Drive | Load | Figures |
+|---|---|---|---|---|
+| front | input line, RC-CR, CE buffers, selector | 50 ohm source, then each buffer base alone | balun and differential buffer | Q_I, Q_Q, G_s, L_s, front noise |
+| balun | balun with its damping and return network | current at the primary | differential buffer | Z_p, Z_n, balun noise |
+| diff_buffer | differential buffer and its loads | differential, then common mode, from the balun | Gilbert cell and driver input | A_dd, A_dc, A_cd, A_cc, buffer noise |
+| gilbert | Gilbert cell, its loads and output lines | differential, then common mode, from the differential buffer | driver input, 50 ohm a side | G_dd,p, G_dc,p, Gilbert noise |
+
+Each block's noise is the sum of the .noise contributions of its own devices in its deck, so no device is counted twice. The bench then simulates the element's four states with the same netlist, and prints phase_rms_gap_deg, the distance between the two RMS phase errors at 110 GHz. A test (tests/test_model.py) holds the decks' loads and wires to those of the element.
+
+Agreement at 110 GHz, from the model bench of the reference run. The transistor figures are the element's own four states in the same bench, with the core extracted.
+
+| Corner | RMS phase error, model (deg) | RMS phase error, transistors (deg) | Gap (deg) | RMS gain error, model (dB) | RMS gain error, transistors (dB) | Noise figure, model, worst state (dB) |
+|---|---|---|---|---|---|---|
+| tt | 1.60 | 1.50 | 0.09 | 0.13 | 0.13 | 13.33 |
+| ss_cold | 1.57 | 1.50 | 0.08 | 0.64 | 0.64 | 15.45 |
+| ss_hot | 1.01 | 0.88 | 0.13 | 0.68 | 0.68 | 17.21 |
+| ff_hot | 1.36 | 1.26 | 0.10 | 0.99 | 0.98 | 12.81 |
+| ff_cold | 1.51 | 1.44 | 0.07 | 1.00 | 1.00 | 12.02 |
+
+The gap stays within 0.13 degrees against the 2 degree limit at every corner, with the model 0.07 to 0.13 degrees above the transistors. Each block deck loads its block with its next stage only, and the remaining difference was not traced further. At tt the model's noise figure, 13.33 dB, is within 0.04 dB of the noise bench's 13.37 dB. Noise figure is specified at tt only.
+
+Block figures at 110 GHz, from the same runs:
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| Q path over I path, amplitude (dB) | -0.25 | 1.38 | 1.43 | -2.03 | -2.15 |
+| Q path over I path, phase (deg) | 91.99 | 91.91 | 91.35 | 91.44 | 91.43 |
+| Selector leak, state 0 (dB below the selected path) | -40.7 | -38.5 | -39.2 | -43.0 | -42.6 |
+| Selector leak, state 1 (dB below the selected path) | -40.6 | -38.5 | -37.5 | -42.6 | -42.6 |
+| Balun amplitude imbalance (dB) | 0.96 | 0.92 | 0.91 | 1.00 | 0.99 |
+| Balun phase imbalance (deg) | 1.04 | 1.19 | 1.29 | 0.96 | 0.93 |
+| Differential buffer gain (dB) | 6.21 | 5.18 | 3.17 | 6.59 | 8.57 |
+| Gilbert cell, straight (dB) | 2.58 | 0.82 | -1.27 | 3.45 | 5.03 |
+| Gilbert cell, crossed (dB) | 2.63 | 0.86 | -0.95 | 3.52 | 5.07 |
+| Gilbert polarity error (deg) | 1.04 | 0.98 | 0.70 | 1.11 | 1.13 |
+
+The RC-CR split holds within 2 degrees of quadrature at every corner, while its amplitude ratio moves by 3.6 dB with RC, which is most of the RMS gain error at the fast corners. The balun and the differential buffer are shared by every state, so they drop out of the phase error. State 1 carries the error of the quadrature split and of the two selector paths, state 2 the Gilbert cell's polarity error, and state 3 both.
+
+The planted RC-arm fault (below) moves the model with the transistors. Run with the model bench at tt on a patched copy, the model read an RMS gain error of 7.65 dB (0.13 dB without the fault), an RMS phase error of 3.77 deg (1.60) and a noise figure of 28.6 dB (13.3), against 7.66 dB and 3.59 deg from the same copy's transistors.
+
+## Control logic
+
+The control block is checked by three command benches of the sign-off, each run once because no analog corner bears on it.
+
+| Bench | Tool | What it runs | Result in the reference run |
+|---|---|---|---|
+| logic | Verilator | tb/element_control_tb.sv with its own cycle model: every word written to several ids, writes to all 15 other addresses of every id, strobes held over several edges, addr and data moving without a strobe and inside the clock phases, resets asserted between edges and released at several phases, then 20,000 seeded random cycles (4,198 writes to this element, 201 resets) | 21,264 checks, 0 failures |
+| reset | Icarus | tb/reset_test.sv, which asserts rst_n at time zero and twice in mid-run and samples phase and enable at every rising edge and just after each assertion | 94 checks, 0 failures, no x or z |
+| flow | OpenROAD flow scripts | flow/run.py, the kit's stock flow through routing and the final report | setup slack 13.74 ns, hold slack 0.143 ns, 0 routing violations |
+
+The flow times the routed block at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners together, with the extracted parasitics, a 5% on-chip derate on cells and nets, and 0.1 ns of hold margin in repair. Inputs and outputs are constrained at 25% of the 20 ns period. The worst setup path runs from id to phase[1] at the slow corner, and the worst hold check is the removal of the register's reset from the synchroniser at the fast corner. The block holds 40 standard cells (5 flip-flops) in a 145 x 145 um die with a 104.6 x 102.1 um core, so the die is set by the power ring and not by the logic.
+
+## Drawn core
+
+The differential buffer and the Gilbert cell are drawn in KLayout from the kit's PCells by one script each in layout/ (`make layout`), which reads every device size from the cell's schematic. The GDS is built, never committed. Each cell has its own sign-off configuration of kind analog, which checks DRC with the kit's KLayout deck and LVS against the schematic, extracts the wiring capacitance, and simulates the element's S-parameters with that cell extracted.
+
+| Cell | Size (um) | Devices | Arrangement | Wiring capacitance (fF) |
+|---|---|---|---|---|
+| diff_buffer | 47.9 x 64.1 | 4 npn13G2, 3 rsil, 2 rppd, 1 cap_cmim | input and cascode pairs mirrored about the axis, tail resistor on it | 84.2 |
+| gilbert | 109.1 x 98.7 | 9 npn13G2, 8 rsil, 6 rppd, 7 cap_cmim | quad common-centroid on a 2 x 2 grid, input and sink pairs mirrored, equal output and switch lines | 253.9 |
+
+In the reference run both configurations read SIGNOFF PASS, with 0 DRC errors and an LVS match.
+
+![Differential buffer layout](layout_diff_buffer.png) ![Gilbert cell layout](layout_gilbert.png)
+
+## Simulation time
+
+The time of every run of the reference run, in seconds, as printed by doc/run_times.py (`make tables`). A run's time is taken from its folder, from the first file that the sign-off writes there to the last file written in it, so it holds the simulation and its post script. Each ngspice run is single-threaded and the sign-off ran one run a core on 8 cores, so this wall time stands for the run's CPU time. The whole .ci/run took 15 min 47 s. In the element's sign-off the spec check took 870 s and the faults 15 s.
+
+| Bench | tt | ss_cold | ss_hot | ff_hot | ff_cold | Mismatch sample (median) |
+|---|---|---|---|---|---|---|
+| compression | 67 | 67 | 78 | 86 | 76 |  |
+| flow | 52 |  |  |  |  |  |
+| logic | 11 |  |  |  |  |  |
+| model | 6.9 | 3.4 | 19 | 19 | 3.5 |  |
+| noise | 0.9 |  |  |  |  |  |
+| power | 0.9 |  |  |  |  |  |
+| quad_selector | 0.3 | 0.2 | 0.3 | 0.4 | 0.2 |  |
+| reset | 0.1 |  |  |  |  |  |
+| sparams | 1.4 | 1.3 | 3.3 | 2.3 | 1.4 | 1.2 (20 runs) |
+| vce | 365 | 281 | 273 | 579 | 585 |  |
+| write | 317 | 289 | 351 | 376 | 516 |  |
+| write_step | 154 | 142 | 170 | 177 | 249 |  |
+
+The write, vce and compression benches are long transients at 110 GHz and set the time of CI. The mismatch run takes 20 samples of the sparams bench at tt. logic, reset and flow run once.
+
+The model bench measures its own CPU time for each part. Against the element's own 11-point S-parameter run in the same bench, which gives the same phase and gain figures from the transistors, the model costs:
+
+| Corner | Block decks (s) | Model evaluation (s) | Element's four states (s) |
+|---|---|---|---|
+| tt | 5.88 | 0.12 | 0.55 |
+| ss_cold | 2.73 | 0.11 | 0.32 |
+| ss_hot | 17.4 | 0.20 | 1.36 |
+| ff_hot | 16.9 | 0.19 | 1.64 |
+| ff_cold | 2.63 | 0.11 | 0.32 |
+
+The block decks cost 8 to 13 times the element's run. They are four decks, each with its own operating point, several AC runs and a .noise run at each of eleven frequencies in every block state, against one operating point and four S-parameter sweeps for the element. Once the block figures exist, the model gives every state, frequency and noise figure in about 0.1 s. The hot corners take longer in every deck.
+
+## Planted faults
+
+Each fault is a patch that the sign-off applies to a copy of the project, and each is a slip that a designer could make.
+
+| Patch | Slip | Row that catches it |
+|---|---|---|
+| tests/faults/selector_lines_swapped.patch | the selector's select lines exchanged at the element level | RMS phase error (phase_rms) |
+| tests/faults/rc_arm_resistor_swapped.patch | width and length of the RC arm's rppd exchanged, 1.1 kohm for 82 ohm | RMS gain error (gain_rms) |
+| tests/faults/gilbert_quad_collectors.patch | two quad collectors exchanged in the Gilbert cell's layout | LVS of the Gilbert cell |
+| tests/faults/address_compare_three_bits.patch | the address compare on three bits | failures of the logic bench (logic_bench) |
+
+In the reference run every fault was caught. The RC-arm fault is the one that moves the model, by the figures given in the model section.
