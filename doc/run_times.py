@@ -3,8 +3,8 @@
 
 A run's time is taken from its folder: from the first file that signoff writes
 there (the deck or the netlist) to the last file written in it, so it holds the
-simulation and the post script. signoff runs one single-threaded ngspice a core,
-so this wall time stands for the run's CPU time.
+simulation and the post script. ngspice runs on one thread, so this wall time
+stands for the run's CPU time wherever the run had a core to itself.
 """
 import argparse
 import statistics

@@ -221,7 +221,7 @@ In the reference run both configurations read SIGNOFF PASS, with 0 DRC errors an
 
 ## Simulation time
 
-The time of every run of the reference run, in seconds, as printed by doc/run_times.py (`make tables`). A run's time is taken from its folder, from the first file that the sign-off writes there to the last file written in it, so it holds the simulation and its post script. Each ngspice run is single-threaded and the sign-off ran one run a core on 8 cores, so this wall time stands for the run's CPU time. The whole .ci/run took 15 min 47 s. In the element's sign-off the spec check took 870 s and the faults 15 s.
+The time of every run of the reference run, in seconds, as printed by doc/run_times.py (`make tables`). A run's time is taken from its folder, from the first file that the sign-off writes there to the last file written in it, so it holds the simulation and its post script. Each ngspice run is single-threaded, so this wall time stands for the run's CPU time where the run had a core to itself. The whole .ci/run took 15 min 47 s and used 90 min of CPU on 8 cores, 5.7 cores on average, so the figures are close to CPU time but can hold some waiting for a core. In the element's sign-off the spec check took 870 s and the faults 15 s.
 
 | Bench | tt | ss_cold | ss_hot | ff_hot | ff_cold | Mismatch sample (median) |
 |---|---|---|---|---|---|---|
