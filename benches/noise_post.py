@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -9,22 +8,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import MeasureError  # noqa: E402
 from measure.post import run  # noqa: E402
 from measure.netlist import leaf_instances, read_netlist  # noqa: E402
+from measure.noise import read_noise_print  # noqa: E402
 from measure.worst import pick_worst  # noqa: E402
 
 STATES = 4
-LINE = re.compile(r"^(onoise_\S+|inoise_spectrum|frequency)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def contributions(path):
     """Output noise densities (V/sqrt(Hz)) by device from an ngspice 'print all' of the noise1 plot."""
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = LINE.match(line.strip())
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    for name in ("onoise_spectrum", "onoise_rsrc", "onoise_rload_p", "onoise_rload_n"):
+    found = read_noise_print(path)
+    for name in ("onoise_rsrc", "onoise_rload_p", "onoise_rload_n"):
         if name not in found:
             raise MeasureError(f"{path.name} has no {name}")
     if not math.isclose(found.get("frequency", 0.0), 110e9, rel_tol=1e-6):

@@ -1,10 +1,10 @@
 import math
-import re
 
 import numpy as np
 
 from measure import MeasureError
 from measure.files import read_complex_wrdata
+from measure.noise import read_noise_print
 from measure.sparams import FREQUENCY_TOLERANCE
 
 FREQUENCIES_GHZ = list(range(105, 116))
@@ -17,10 +17,7 @@ MEMBERS = {
     "gilbert": ("xgilbert_stage",),
 }
 
-NOISE_LINE = re.compile(r"^(onoise_\S+|frequency)\s*=\s*([-+0-9.eE]+)\s*$")
-
-
-def _check_frequency(path, frequency):
+def check_sweep(path, frequency):
     expected = np.array(FREQUENCIES_GHZ) * 1e9
     if frequency.shape != expected.shape or np.any(np.abs(frequency - expected) > FREQUENCY_TOLERANCE * expected):
         raise MeasureError(f"{path}: sweep is not 105 to 115 GHz in 1 GHz steps")
@@ -28,7 +25,7 @@ def _check_frequency(path, frequency):
 
 def _table(path, vectors):
     frequency, values = read_complex_wrdata(path, vectors)
-    _check_frequency(path, frequency)
+    check_sweep(path, frequency)
     return values
 
 
@@ -51,15 +48,7 @@ def device_noise(path):
     Only each device's total is kept; a source of a device (qnpn13g2_ib, or a
     name with spaces) is left out. The totals must add up to onoise_spectrum.
     """
-    if not path.is_file():
-        raise MeasureError(f"{path}: file not found")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = NOISE_LINE.match(line.strip())
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    if "onoise_spectrum" not in found or "frequency" not in found:
-        raise MeasureError(f"{path}: no onoise_spectrum or frequency")
+    found = read_noise_print(path)
     names = [name for name in found if name.startswith("onoise_") and name != "onoise_spectrum"]
     totals = {}
     for name in names:

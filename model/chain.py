@@ -2,6 +2,7 @@ import math
 
 import numpy as np
 
+from measure import MeasureError
 from measure.sparams import wrap_degrees
 
 STATES = 4
@@ -30,7 +31,7 @@ NOISE_FIGURES = {
 }
 
 
-class ModelError(ValueError):
+class ModelError(MeasureError):
     """Raised when a block figure is missing or cannot be used."""
 
 

@@ -14,10 +14,11 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
 from measure.files import read_sp_wrdata  # noqa: E402
+from measure.post import run  # noqa: E402
 from measure.sparams import mixed_mode  # noqa: E402
 from measure.worst import pick_worst  # noqa: E402
-from model.blocks import FREQUENCIES_GHZ, read_blocks  # noqa: E402
-from model.chain import STATES, ModelError, noise_factor, rms_errors, sds21, state_errors  # noqa: E402
+from model.blocks import FREQUENCIES_GHZ, check_sweep, read_blocks  # noqa: E402
+from model.chain import STATES, noise_factor, rms_errors, sds21, state_errors  # noqa: E402
 
 BLOCK_DECKS = ("front", "balun", "diff_buffer", "gilbert")
 CENTRE = FREQUENCIES_GHZ.index(110)
@@ -69,9 +70,9 @@ def simulate(deck, folder, header, netlist, stdcells, init):
 def transistor_gains(folder):
     gains = []
     for state in range(STATES):
-        frequency, s = read_sp_wrdata(folder / f"element_state{state}.txt")
-        if not np.allclose(frequency, np.array(FREQUENCIES_GHZ) * 1e9, rtol=1e-7):
-            raise MeasureError(f"element state {state}: sweep is not 105 to 115 GHz in 1 GHz steps")
+        path = folder / f"element_state{state}.txt"
+        frequency, s = read_sp_wrdata(path)
+        check_sweep(path, frequency)
         differential, _ = mixed_mode(s)
         gains.append(differential[:, 1, 0])
     return np.array(gains)
@@ -115,8 +116,7 @@ def block_lines(blocks):
     return [f"{name} = {value:.6g}" for name, value in values.items()]
 
 
-def main():
-    folder = Path(environment("SIGNOFF_DIR"))
+def main(folder):
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     kelvin = float(environment("SIGNOFF_TEMP")) + 273.15
@@ -173,8 +173,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, ModelError, OSError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        sys.exit(1)
+    run("model", main)
