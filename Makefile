@@ -23,23 +23,23 @@ $(BUILD)/cosim/element_control_cosim.so: rtl/element_control_cosim.sv rtl/elemen
 # gated 110 ghz tone for the write bench
 tone: $(BUILD)/write/tone.inc
 
-$(BUILD)/write/tone.inc: benches/write_tone.py
+$(BUILD)/write/tone.inc: benches/harness/tone.py
 	mkdir -p $(BUILD)/write
-	$(PYTHON) benches/write_tone.py > $@.tmp
+	$(PYTHON) benches/harness/tone.py > $@.tmp
 	mv $@.tmp $@
 
 # rated tone and the device list for the vce bench
 vce: $(BUILD)/vce/tone.inc $(BUILD)/vce/saves.inc
 
-$(BUILD)/vce/tone.inc: benches/write_tone.py
+$(BUILD)/vce/tone.inc: benches/harness/tone.py
 	mkdir -p $(BUILD)/vce
-	$(PYTHON) benches/write_tone.py --dbm -15 --loads-ns 10,85,105,125,145,165,185 \
+	$(PYTHON) benches/harness/tone.py --dbm -15 --loads-ns 10,85,105,125,145,165,185 \
 		--before-ns 1 --after-ns 3 > $@.tmp
 	mv $@.tmp $@
 
-$(BUILD)/vce/saves.inc: benches/hbt_saves.py benches/logic.inc cells/*.spice measure/netlist.py
+$(BUILD)/vce/saves.inc: benches/harness/hbt_saves.py benches/element/vce.sp cells/*.spice measure/netlist.py
 	mkdir -p $(BUILD)/vce
-	$(PYTHON) benches/hbt_saves.py --saves $@ --script $(BUILD)/vce/vce_max.ngs benches/logic.inc cells/*.spice
+	$(PYTHON) benches/harness/hbt_saves.py --saves $@ --script $(BUILD)/vce/vce_max.ngs benches/element/vce.sp cells/*.spice
 
 # drawn core, from the kit's pcells
 layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)

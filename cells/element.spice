@@ -1,5 +1,19 @@
 .subckt element rf_in out_p out_n sel_q invert enable_n iref vcc vddd gnd
 + l_diff=35.5p l_gilbert=235p
+xgrid vcc vddd vcc_front vcc_core vcc_out gnd element_grid
+xbias iref enable_n sel_q invert vcc vddd vb_front vb_balun vb_gilbert vcas sel_p sel_n sw_p sw_n gnd
++ element_bias
+xsplit rf_in quad_i quad_q vb_front gnd element_split
+xsteer quad_i quad_q sel_out vb_front vcc_front sel_p sel_n gnd element_steer
+xbalun_net sel_out bal_p bal_n vb_balun vcc_front gnd balun_network
+xdiff_stage bal_p bal_n diff_p diff_n vcas vcc_core gnd diff_stage l_diff={l_diff}
+xgilbert_stage diff_p diff_n out_p out_n sw_p sw_n vb_gilbert vcc_core vcc_out gnd gilbert_stage
++ l_gilbert={l_gilbert}
+.ends element
+
+* the element's parts, each instantiated once above and by the model's block decks
+
+.subckt element_grid vcc vddd vcc_front vcc_core vcc_out gnd
 
 * supply decoupling
 * 22 pF of mim on the pad node, damped so the bond inductance cannot ring with it
@@ -21,9 +35,13 @@ l_grid_out vcc out_feed 50p
 xr_out_feed out_feed vcc_out gnd rsil w=20u l=71u ; 25 ohm at 8 mA
 xc_out vcc_out out_damp cap_cmim w=36u l=36u
 xr_out_damp out_damp gnd gnd rsil w=10u l=4u
+.ends element_grid
+
+.subckt element_bias iref enable_n sel_q invert vcc vddd vb_front vb_balun vb_gilbert vcas
++ sel_p sel_n sw_p sw_n gnd
 
 * bias
-xbias iref enable_n vcc gnd vb_front vb_balun vb_gilbert vb_switch vcas bias
+xref iref enable_n vcc gnd vb_front vb_balun vb_gilbert vb_switch vcas bias
 c_wire_vb_front vb_front gnd 20f ; wire, 200 um
 c_wire_vb_balun vb_balun gnd 20f
 c_wire_vb_gilbert vb_gilbert gnd 20f
@@ -37,13 +55,20 @@ c_wire_sel_p sel_p gnd 10f ; wire, 100 um
 c_wire_sel_n sel_n gnd 10f
 c_wire_sw_p sw_p gnd 10f
 c_wire_sw_n sw_n gnd 10f
+.ends element_bias
+
+.subckt element_split rf_in quad_i quad_q vb_front gnd
 
 * input line, 80 um from the pad
 l_wire_in rf_in rf_line 40p
 c_wire_in rf_line gnd 8f
 
-* quadrature and buffers
 xquadrature rf_line quad_i quad_q vb_front gnd rccr_quadrature
+.ends element_split
+
+.subckt element_steer quad_i quad_q sel_out vb_front vcc_front sel_p sel_n gnd
+
+* buffers
 xbuffer_i quad_i col_i vb_front gnd ce_buffer
 xbuffer_q quad_q col_q vb_front gnd ce_buffer
 c_wire_col_i col_i gnd 2f
@@ -52,29 +77,32 @@ c_wire_col_q col_q gnd 2f
 * selector
 * the dump current returns through its own resistor and decoupling, away from the balun;
 * both collector feeds drop 0.13 V, so the selector keeps room for the rated tone
-xselector col_i col_q sel_out dump sel_p sel_n quad_selector
+xselector col_i col_q sel_out dump sel_p sel_n gnd quad_selector
 xr_dump vcc_front dump gnd rsil w=10u l=42u ; 30 ohm at 4.5 mA
 xc_dump dump gnd cap_cmim w=26u l=26u ; 1 pF
-c_wire_sel_out sel_out gnd 4f ; wire, 40 um
+.ends element_steer
 
-* balun
-xbalun sel_out balun_ret bal_p bal_n vb_balun balun lp=35.5p ; primary on 110 ghz with the selector's collectors
+.subckt balun_network sel_out bal_p bal_n vb_balun vcc_front gnd lp=35.5p
+c_wire_sel_out sel_out gnd 4f ; wire, 40 um
+xbalun sel_out balun_ret bal_p bal_n vb_balun balun lp={lp} ; primary on 110 ghz with the selector's collectors
 xr_balun_damp sel_out balun_ret gnd rppd w=2u l=1.97u ; 290 ohm, lowers the primary's q so the band holds over the corners
 l_wire_ret vcc_front ret_feed 10p
 xr_ret ret_feed balun_ret gnd rsil w=10u l=42u ; 30 ohm at 4.5 mA
 xc_ret balun_ret gnd cap_cmim w=26u l=26u
-c_wire_bal_p bal_p gnd 4f
-c_wire_bal_n bal_n gnd 4f
+.ends balun_network
 
-* differential buffer and its loads
-xdiff bal_p bal_n diff_p diff_n vcas vcc_core gnd diff_buffer
-xl_diff_p vcc_core diff_p inductor l={l_diff}
-xl_diff_n vcc_core diff_n inductor l={l_diff}
-c_wire_diff_p diff_p gnd 3f
-c_wire_diff_n diff_n gnd 3f
+.subckt diff_stage in_p in_n out_p out_n vcas vcc_core gnd l_diff=35.5p
+c_wire_bal_p in_p gnd 4f
+c_wire_bal_n in_n gnd 4f
+xdiff in_p in_n out_p out_n vcas vcc_core gnd diff_buffer
+xl_diff_p vcc_core out_p inductor l={l_diff}
+xl_diff_n vcc_core out_n inductor l={l_diff}
+c_wire_diff_p out_p gnd 3f
+c_wire_diff_n out_n gnd 3f
+.ends diff_stage
 
-* gilbert cell and its loads
-xgilbert diff_p diff_n gil_p gil_n sw_p sw_n vb_gilbert vcc_core gnd gilbert
+.subckt gilbert_stage in_p in_n out_p out_n sw_p sw_n vb vcc_core vcc_out gnd l_gilbert=235p
+xgilbert in_p in_n gil_p gil_n sw_p sw_n vb vcc_core gnd gilbert
 xl_gilbert_p vcc_out gil_p inductor l={l_gilbert}
 xl_gilbert_n vcc_out gil_n inductor l={l_gilbert}
 
@@ -83,5 +111,4 @@ l_wire_out_p gil_p out_p 50p
 l_wire_out_n gil_n out_n 50p
 c_wire_out_p out_p gnd 10f
 c_wire_out_n out_n gnd 10f
-
-.ends element
+.ends gilbert_stage

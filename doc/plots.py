@@ -36,7 +36,7 @@ from measure.sparams import (  # noqa: E402
 
 
 def bench_script(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / "element" / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module

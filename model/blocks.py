@@ -11,7 +11,7 @@ FREQUENCIES_GHZ = list(range(105, 116))
 
 # the devices of each block, by the first instance name of their path in the block's deck
 MEMBERS = {
-    "front": ("xquadrature", "xbuffer_i", "xbuffer_q", "xselector", "xr_dump", "xc_dump"),
+    "front": ("xsplit", "xsteer"),
     "balun": ("xbalun_network",),
     "diff_buffer": ("xdiff_stage",),
     "gilbert": ("xgilbert_stage",),

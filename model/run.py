@@ -56,7 +56,8 @@ def simulate(deck, folder, header, netlist, stdcells, init):
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                env={**os.environ, "ROOT": str(Path.cwd())})
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     if result.returncode != 0:

@@ -12,7 +12,7 @@ from scipy.optimize import brentq
 from measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
-SCRIPT = ROOT / "benches" / "compression_post.py"
+SCRIPT = ROOT / "benches" / "element" / "compression_post.py"
 SPEC = importlib.util.spec_from_file_location("compression_post", SCRIPT)
 compression_post = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(compression_post)

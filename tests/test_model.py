@@ -147,49 +147,48 @@ def test_complex_wrdata_is_read_as_real_and_imaginary(tmp_path):
         read_complex_wrdata(path, 3)
 
 
-# the model's decks must hold the element's own loads and wires
+# the model's decks instantiate the element's own parts and copy none of its netlist
 
 
-def _signatures(text, title=False):
-    """Instance name -> (cell or kind, sorted parameters), with subcircuit defaults put in."""
+def _instances(text):
+    """Instance lines as (name, last plain word), control blocks and subcircuit bodies left out."""
     text = re.sub(r"\n\.control\n.*?\n\.endc\n", "\n", text.lower(), flags=re.S)
-    if title:
-        text = text.partition("\n")[2]
-    found = {}
-    defaults = {}
+    found = []
     for raw in re.sub(r"\n\+", " ", text).splitlines():
         line = raw.split(";", 1)[0].strip()
-        if not line or line.startswith("*"):
+        if not line or line.startswith("*") or line.startswith("."):
             continue
         words = re.sub(r"\s*=\s*", "=", line).split()
-        if words[0] == ".subckt":
-            defaults = dict(word.split("=", 1) for word in words if "=" in word)
-            continue
-        if words[0] == ".ends":
-            defaults = {}
-            continue
-        if words[0].startswith("."):
-            continue
-        params = {}
-        for word in words[1:]:
-            if "=" in word:
-                key, value = word.split("=", 1)
-                params[key] = defaults.get(value.strip("{}"), value) if value.startswith("{") else value
         plain = [word for word in words[1:] if "=" not in word]
-        kind = plain[-1] if words[0].startswith("x") else (words[0][0], plain[-1])
-        found[words[0]] = (kind, tuple(sorted(params.items())))
+        found.append((words[0], plain[-1] if plain else ""))
     return found
 
 
-def test_model_decks_hold_the_elements_loads_and_wires():
-    element = _signatures((ROOT / "cells" / "element.spice").read_text())
-    element.update(_signatures((ROOT / "benches" / "supplies.inc").read_text()))
-    compared = 0
+def _element_parts():
+    text = (ROOT / "cells" / "element.spice").read_text().lower()
+    return set(re.findall(r"^\.subckt\s+(\S+)", text, re.M)) - {"element"}
+
+
+def test_model_decks_define_no_subcircuit():
     for deck in sorted((ROOT / "model" / "decks").glob("*")):
-        if deck.name == "element.sp":
-            continue
-        for name, signature in _signatures(deck.read_text(), title=deck.suffix == ".sp").items():
-            if name in element:
-                assert signature == element[name], f"{deck.name}: {name}"
-                compared += 1
-    assert compared >= 40
+        assert ".subckt" not in deck.read_text().lower(), deck.name
+
+
+def test_model_decks_copy_no_element_line():
+    element = (ROOT / "cells" / "element.spice").read_text()
+    copied = {name for name, _ in _instances(element)}
+    used = set()
+    for deck in sorted((ROOT / "model" / "decks").glob("*")):
+        text = deck.read_text()
+        if deck.suffix == ".sp":
+            text = text.partition("\n")[2]
+        for name, cell in _instances(text):
+            assert name not in copied or cell in _element_parts() | {"element"}, f"{deck.name}: {name}"
+            used.add(cell)
+    # every part of the element that a block deck needs comes from the element's own netlist
+    assert _element_parts() <= used
+
+
+def test_instances_reads_a_known_deck():
+    deck = "title\nxa 1 2 cell w=1u\n+ l=2u\nr1 1 0 50\n.control\nxb 1 2 other\n.endc\n"
+    assert _instances(deck.partition("\n")[2]) == [("xa", "cell"), ("r1", "50")]

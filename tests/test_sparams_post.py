@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-SCRIPT = ROOT / "benches" / "sparams_post.py"
+SCRIPT = ROOT / "benches" / "element" / "sparams_post.py"
 STATES = ROOT / "tests" / "cases" / "sparams_states"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 

@@ -8,7 +8,7 @@ import pytest
 from measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
-SPEC = importlib.util.spec_from_file_location("write_post", ROOT / "benches" / "write_post.py")
+SPEC = importlib.util.spec_from_file_location("write_post", ROOT / "benches" / "element" / "write_post.py")
 write_post = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(write_post)
 

@@ -10,7 +10,9 @@ vinject_n bal_src_n bal_n dc 0 ac 0
 * differential buffer, loaded by the gilbert cell
 xdiff_stage bal_p bal_n diff_p diff_n vcas vcc_core 0 diff_stage
 xload_gilbert diff_p diff_n out_p out_n sw_p sw_n vb_gilbert vcc_core vcc_out 0 gilbert_stage
-xload_driver out_p out_n load_p load_n 0 driver_load
+.include $ROOT/benches/harness/driver_load.inc
+rload_p load_p 0 50
+rload_n load_n 0 50
 
 .control
 * differential, then common-mode drive

@@ -2,25 +2,15 @@ orastep model block: quadrature network, buffers and selector
 
 .include $ROOT/model/decks/fixture.inc
 
-* source and input line
+* source
 vrf src 0 dc 0 ac 1
 rsrc src rf_in 50
-l_wire_in rf_in rf_line 40p
-c_wire_in rf_line 0 8f
 
-* quadrature and buffers, with injection at each buffer base
-xquadrature rf_line quad_i quad_q vb_front 0 rccr_quadrature
+* input line and quadrature, then the buffers and selector, with injection at each buffer base
+xsplit rf_in quad_i quad_q vb_front 0 element_split
 vinject_i quad_i base_i dc 0 ac 0
 vinject_q quad_q base_q dc 0 ac 0
-xbuffer_i base_i col_i vb_front 0 ce_buffer
-xbuffer_q base_q col_q vb_front 0 ce_buffer
-c_wire_col_i col_i 0 2f
-c_wire_col_q col_q 0 2f
-
-* selector and its dump
-xselector col_i col_q sel_drive dump sel_p sel_n quad_selector
-xr_dump vcc_front dump 0 rsil w=10u l=42u
-xc_dump dump 0 cap_cmim w=26u l=26u
+xsteer base_i base_q sel_drive vb_front vcc_front sel_p sel_n 0 element_steer
 vsense sel_drive sel_out dc 0
 
 * load: the balun and the differential buffer

@@ -10,7 +10,9 @@ vinject_n diff_src_n diff_n dc 0 ac 0
 
 * gilbert cell and the driver input
 xgilbert_stage diff_p diff_n out_p out_n sw_p sw_n vb_gilbert vcc_core vcc_out 0 gilbert_stage
-xload_driver out_p out_n load_p load_n 0 driver_load
+.include $ROOT/benches/harness/driver_load.inc
+rload_p load_p 0 50
+rload_n load_n 0 50
 
 .control
 let vddd_level = @vddd_src[dc]

@@ -41,10 +41,10 @@ vdrive_q drive_q 0 dc 0 ac 0
 rsource_q drive_q src_q 50
 xc_src_q src_q base_q cap_cmim w=20u l=20u
 
-* dut
+* design under test
 xbuffer_i base_i col_i vb 0 ce_buffer
 xbuffer_q base_q col_q vb 0 ce_buffer
-xselector col_i col_q out dump sel_p sel_n quad_selector
+xselector col_i col_q out dump sel_p sel_n 0 quad_selector
 
 * dump and load
 xr_dump vcc dump 0 rsil w=6u l=8u

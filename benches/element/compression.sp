@@ -1,10 +1,15 @@
 orastep input 1 dB compression at 110 GHz, stepped tone
 
+* harness
+.include $ROOT/benches/harness/supplies.inc
+.include $ROOT/benches/harness/static_control.inc
+.include $ROOT/benches/harness/driver_load.inc
+
+* design under test
 .include $ROOT/cells/element.spice
-.include $ROOT/benches/leaf_cells.inc
-.include $ROOT/benches/supplies.inc
-.include $ROOT/benches/nodeset.inc
-.include $ROOT/benches/static_control.inc
+.include $ROOT/benches/element/leaf_cells.inc
+.include $ROOT/benches/element/nodeset.inc
+xdut rf_in out_p out_n sel_q invert enable_n iref vcc vddd 0 element
 
 * peak emf of a 50 ohm source with the given available power
 .func emf(dbm) {sqrt(0.4 * pwr(10, dbm / 10))}

@@ -1,9 +1,14 @@
 orastep noise figure at 110 GHz, four states
 
+* harness
+.include $ROOT/benches/harness/supplies.inc
+.include $ROOT/benches/harness/static_control.inc
+.include $ROOT/benches/harness/driver_load.inc
+
+* design under test
 .include $ROOT/cells/element.spice
-.include $ROOT/benches/supplies.inc
-.include $ROOT/benches/nodeset.inc
-.include $ROOT/benches/static_control.inc
+.include $ROOT/benches/element/nodeset.inc
+xdut rf_in out_p out_n sel_q invert enable_n iref vcc vddd 0 element
 
 * 50 ohm source and the driver's 50 ohm a side
 vin src 0 dc 0 ac 1

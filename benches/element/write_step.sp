@@ -1,8 +1,13 @@
 orastep write step control, free step against a fixed 0.1 ps step
 
+* harness
+.include $ROOT/benches/harness/supplies.inc
+.include $ROOT/benches/harness/driver_load.inc
+
+* design under test
 .include $ROOT/cells/element.spice
-.include $ROOT/benches/supplies.inc
-.include $ROOT/benches/nodeset.inc
+.include $ROOT/benches/element/nodeset.inc
+xdut rf_in out_p out_n sel_q invert enable_n iref vcc vddd 0 element
 
 * -25 dBm tone from 2 to 8.5 ns
 vtone_gate tone_gate 0 pwl(0 0 2n 0 2.3n 1 8.2n 1 8.5n 0)
@@ -18,12 +23,8 @@ xbuf_invert invert inv_src vddd 0 sg13g2_buf_2
 xinv_enable enable_n en_src vddd 0 sg13g2_inv_2
 
 * driver load
-xc_load_p out_p load_p cap_cmim w=40u l=40u
-xc_load_n out_n load_n cap_cmim w=40u l=40u
 rload_p load_p 0 50
 rload_n load_n 0 50
-
-xdut rf_in out_p out_n sel_q invert enable_n iref vcc vddd 0 element
 
 * trtol=1 as in the write bench, where ngspice sets it for the xspice bridges
 .options method=gear reltol=3e-5 trtol=1

@@ -70,7 +70,7 @@ rload_p load_p 0 50
 rload_n load_n 0 50
 .ends back_chain
 
-* dut
+* design under test
 xs back_chain drive=1 cm=0 invert=0
 xi back_chain drive=1 cm=0 invert=1
 xsc back_chain drive=0 cm=1 invert=0

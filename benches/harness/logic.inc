@@ -19,13 +19,3 @@ rid3 id3 0 50
 rid2 id2 vddd 50
 rid1 id1 0 50
 rid0 id0 vddd 50
-
-* source and driver load
-rsrc tone_emf rf_in 50
-xc_load_p out_p load_p cap_cmim w=40u l=40u
-xc_load_n out_n load_n cap_cmim w=40u l=40u
-rload_p load_p 0 50
-rload_n load_n 0 50
-
-* the element
-xdut rf_in out_p out_n sel_q invert enable_n iref vcc vddd 0 element

@@ -28,14 +28,14 @@ xr_n_bottom sel_n 0 0 rppd w=2u l={off_bottom}
 * rf source
 vrf rf_in 0 dc 0 ac 1 portnum 1 z0 50
 
-* dut
+* design under test
 xrccr rf_in out_i out_q vb 0 rccr_quadrature
 vinject out_q base_q dc 0 ac 0
 xbuffer_i out_i col_i vb 0 ce_buffer
 xbuffer_q base_q col_q vb 0 ce_buffer
 vsense_i col_i in_i dc 0
 vsense_q col_q in_q dc 0
-xselector in_i in_q out dump sel_p sel_n quad_selector
+xselector in_i in_q out dump sel_p sel_n 0 quad_selector
 
 * dump and load
 xr_dump vcc dump 0 rsil w=6u l=8u

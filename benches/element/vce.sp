@@ -1,11 +1,21 @@
 orastep collector-emitter voltage, every state and mode change
 
-.include $ROOT/cells/element.spice
-.include $ROOT/benches/supplies.inc
-.include $ROOT/benches/nodeset.inc
-.include $ROOT/benches/logic.inc
+* harness
+.include $ROOT/benches/harness/supplies.inc
 .include $ROOT/build/vce/tone.inc
 .include $ROOT/build/vce/saves.inc
+.include $ROOT/benches/harness/logic.inc
+.include $ROOT/benches/harness/driver_load.inc
+
+* design under test
+.include $ROOT/cells/element.spice
+.include $ROOT/benches/element/nodeset.inc
+xdut rf_in out_p out_n sel_q invert enable_n iref vcc vddd 0 element
+
+* source and load
+rsrc tone_emf rf_in 50
+rload_p load_p 0 50
+rload_n load_n 0 50
 
 * control stimulus, 50 MHz with 50 ps edges through 50 ohm
 * rst_n held low to 20 ns, then writes at 65 (state 0, enable), 85 (1), 105 (3), 125 (2),
