@@ -97,8 +97,8 @@ c_wire_bal_n in_n gnd 4f
 xdiff in_p in_n out_p out_n vcas vcc_core gnd diff_buffer
 xl_diff_p vcc_core out_p inductor l={l_diff}
 xl_diff_n vcc_core out_n inductor l={l_diff}
-c_wire_diff_p out_p gnd 3f
-c_wire_diff_n out_n gnd 3f
+c_wire_diff_p out_p gnd 0.12f ; drawn route, 1.22 um
+c_wire_diff_n out_n gnd 0.12f
 .ends diff_stage
 
 .subckt gilbert_stage in_p in_n out_p out_n sw_p sw_n vb vcc_core vcc_out gnd l_gilbert=235p
