@@ -1,5 +1,5 @@
 .subckt element rf_in out_p out_n sel_q invert enable_n iref vcc vddd gnd
-+ l_diff=35.5p l_gilbert=235p
++ l_diff=33p l_gilbert=235p
 xgrid vcc vddd vcc_front vcc_core vcc_out gnd element_grid
 xbias iref enable_n sel_q invert vcc vddd vb_front vb_balun vb_gilbert vcas sel_p sel_n sw_p sw_n gnd
 + element_bias
@@ -82,16 +82,16 @@ xr_dump vcc_front dump gnd rsil w=10u l=42u ; 30 ohm at 4.5 mA
 xc_dump dump gnd cap_cmim w=26u l=26u ; 1 pF
 .ends element_steer
 
-.subckt balun_network sel_out bal_p bal_n vb_balun vcc_front gnd lp=35.5p
+.subckt balun_network sel_out bal_p bal_n vb_balun vcc_front gnd lp=35p
 c_wire_sel_out sel_out gnd 4f ; wire, 40 um
 xbalun sel_out balun_ret bal_p bal_n vb_balun balun lp={lp} ; primary on 110 ghz with the selector's collectors
-xr_balun_damp sel_out balun_ret gnd rppd w=2u l=1.97u ; 290 ohm, lowers the primary's q so the band holds over the corners
+xr_balun_damp sel_out balun_ret gnd rppd w=2u l=4u ; 550 ohm, lowers the primary's q so the band holds over the corners
 l_wire_ret vcc_front ret_feed 10p
 xr_ret ret_feed balun_ret gnd rsil w=10u l=42u ; 30 ohm at 4.5 mA
 xc_ret balun_ret gnd cap_cmim w=26u l=26u
 .ends balun_network
 
-.subckt diff_stage in_p in_n out_p out_n vcas vcc_core gnd l_diff=35.5p
+.subckt diff_stage in_p in_n out_p out_n vcas vcc_core gnd l_diff=33p
 c_wire_bal_p in_p gnd 4f
 c_wire_bal_n in_n gnd 4f
 xdiff in_p in_n out_p out_n vcas vcc_core gnd diff_buffer

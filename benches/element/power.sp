@@ -18,11 +18,16 @@ rload_n load_n 0 50
 * 40 ns for the bias and self-heating to settle
 .options method=gear reltol=1e-4
 .control
-save vcc_src#branch vddd_src#branch
+save vcc_src#branch vddd_src#branch v(vcc) v(iref)
 tran 10p 40n 0 50p
 let power = -(@vcc_src[dc] * vcc_src#branch + @vddd_src[dc] * vddd_src#branch)
 meas tran supply_w avg power from=38n to=40n
 let supply_mw = supply_w * 1000
 echo "supply_mw = $&supply_mw"
+
+* room left to a reference source tied to vcc
+let headroom = v(vcc) - v(iref)
+meas tran headroom_avg avg headroom from=38n to=40n
+echo "iref_headroom_v = $&headroom_avg"
 .endc
 .end
