@@ -1,5 +1,7 @@
 # Back-end bias references
 
+This note records the design as it stood at commit 52134e5. Sizes and figures given here may have changed since; the netlists in cells/ are current.
+
 ## Density of the reference device
 
 The first references for the diff_buffer tail (s_ct) and the gilbert sinks (vb) ran their single-emitter npn13G2 at 0.45 and 0.5 mA, less than half the current density of the stages they mirror. The stage currents then fell with the corner, to 4.12 mA a side in the diff_buffer and 7.8 mA in the gilbert tail at ss_hot against 4.36 and 8.44 mA at tt, because the VBE difference between the two densities grows with temperature and with the emitter and base resistance of the slow process. Each reference now runs at the density of its stage (Nx=1 at 1.125 mA for the diff_buffer, Nx=1 at 1 mA for the gilbert), which holds every stage current within 3% from ss_hot to ff_cold.

@@ -1,5 +1,7 @@
 # Block gains
 
+This note records the design as it stood at commit 0ea4eff. Sizes and figures given here may have changed since; the netlists in cells/ are current.
+
 Voltage gains at 110 GHz, each block loaded as in its block bench, from `signoff sim signoff/orastep.toml front back quad_selector --corner tt,ss_hot,ff_cold` with the sizes of the centred chain. The back bench simulates the differential buffer and the Gilbert cell from their extracted layouts, with the element's load inductors (35.5 pH and 235 pH) and a bias fixture that matches the bias block's master. The front and selector benches keep their own select levels at 0.78 and 0.66 of vcc.
 
 | Block | Bench figure | tt (dB) | ss_hot (dB) | ff_cold (dB) | Spread (dB) |

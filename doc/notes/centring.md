@@ -1,5 +1,7 @@
 # Centring the chain on 110 GHz
 
+This note records the design as it stood at commit 8515e9b. Sizes and figures given here may have changed since; the netlists in cells/ are current.
+
 ## Cause
 
 The first element peaked at 87 to 92 GHz. An AC probe of the inner nodes at tt put the sharpest peak on the selector output, where the 80 pH balun primary resonated with the selector's collectors at 95 GHz with 22 dB from the buffer base, and the quadrature nodes peaked at 90 GHz. At 110 GHz the element sat on the upper skirt, with 5.4 dB of tilt across 105 to 115 GHz and 9.1 dB of peaking at tt (sparams bench on the schematic).

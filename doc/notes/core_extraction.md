@@ -1,5 +1,7 @@
 # Drawn core in the element
 
+This note records the drawn core as it stood at commit 6b20ec1, before the redraw that put the Gilbert cell on the differential buffer. The notes on interstage placement, strap resistance and the retuning for the redrawn core describe the cells as they are now.
+
 The differential buffer and the Gilbert cell are simulated in every row of the element from their extracted layouts (capacitance only, from `signoff extract`), and every other block stays a schematic. Both cells lost their estimated wire capacitors when they were drawn.
 
 ## Capacitance added on the ports

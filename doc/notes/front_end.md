@@ -1,5 +1,7 @@
 # Front end
 
+The port table below is current. The sizes and results after it record the design as it stood at commit 84c9291 and may have changed since; the netlists in cells/ are current.
+
 The front end takes the carrier from 50 ohm, splits it into two branches 90 degrees apart and passes one of them to the balun primary. It contains three cells: the input match with the RC-CR network (rccr_quadrature), two common-emitter buffers (ce_buffer) and the current-steering selector (quad_selector).
 
 ## Ports
@@ -19,8 +21,7 @@ The front end takes the carrier from 50 ohm, splits it into two branches 90 degr
 | | out | selected collector current, to the balun primary |
 | | dump | unselected collector current, to its own decoupled node |
 | | sel_p, sel_n | bases, sel_p high selects Q (state 1) |
-
-quad_selector has no ground port, so its substrate terminals and base traps return to node 0.
+| | gnd | substrate and the base traps' return |
 
 ## Design
 

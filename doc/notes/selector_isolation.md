@@ -1,5 +1,7 @@
 # Selector isolation and stability
 
+This note records the design as it stood at commit 52134e5. Sizes and figures given here may have changed since; the netlists in cells/ are current.
+
 ## Shared base lines
 
 A plain 150 fF cap_cmim on each select line gave a leak of -30.4 dB against -1.5 dB selected at tt, about 29 dB, which is at the aim before any corner. The on dump device shares its base line with the on output device, and its base current at 110 GHz is about a third of its collector current. Across the bypass reactance this moves the output device's base, which modulates the selected current with the dumped signal. A 15 pF bypass, too large for the 60 ps settling limit, took the leak to -41 dB and confirmed the path.

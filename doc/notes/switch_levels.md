@@ -1,5 +1,7 @@
 # Switch and cascode levels
 
+This note records the design as it stood at commit 97e10ce. Sizes and figures given here may have changed since; the netlists in cells/ are current.
+
 ## Cause
 
 The switch drivers first parked their high level at 0.78 of vcc. The selector, the quad and the differential buffer's cascode have their collectors at vcc through inductors and their bases at that level, so their VCE is vcc less the level plus one VBE. The block benches gave 1.37 to 1.39 V DC on these devices at 2.625 V and 85 C, above the 1.3 V headroom budget, with about 0.1 V more to come from the rated tone, while the devices under them had room to spare.
