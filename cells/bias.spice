@@ -2,14 +2,18 @@
 
 * master and beta helper
 * the master is one emitter of the differential buffer's pair with eight times its shared
-* tail resistor and four times its own emitter resistor, so bline is that pair's bias; the
-* other stages take taps of a chain below it
-xr_master_c iref master_c gnd rppd w=2u l=3.6u ; 500 ohm, so the master's vce stays under 1.3 V
-xq_master master_c bline_base master_e gnd npn13G2 Nx=1 ; 1.125 mA from iref
-xr_master master_e gnd gnd rsil w=1.25u l=37.6u ; 216 ohm, the pair's tail and emitter drops scaled by 4
+* tail resistor and four times its own emitter resistor, so bline is that pair's bias. the
+* other stages take taps of a chain below it. iref enters the master's collector directly,
+* and the helper's base sits one diode above it, so the pin stays near bline and leaves the
+* reference source about 1 V of vcc
+xq_master iref bline_base master_e gnd npn13G2 Nx=1 ; iref plus the shift diode's feed
+xr_master master_e gnd gnd rsil w=1.25u l=36.3u ; 207 ohm, 3 % under the pair's scaled drops, for the feed's 25 uA and the master's lower vce
 xr_master_base bline bline_base gnd rppd w=1u l=3.5u ; base-current match of the diff pair
-xq_helper helper_c iref bline gnd npn13G2 Nx=1
+xq_helper helper_c helper_base bline gnd npn13G2 Nx=1
 xq_helper_drop vcc vcc helper_c gnd npn13G2 Nx=8 ; one vbe off the helper's collector keeps its vce under 1.3 V
+xq_shift helper_base helper_base iref gnd npn13G2 Nx=1 ; its vbe cancels the helper's
+xr_shift vcc helper_base gnd rppd w=1u l=75u ; 19.3 kohm, 25 uA at tt and 12 uA at ss_cold, which carries the helper's base current to 1.25 times iref
+xc_shift helper_base iref cap_cmim w=10u l=10u ; 0.15 pF, bypasses the diode so the loop stays damped
 xc_bline bline gnd cap_cmim w=20u l=20u
 
 * tap chain
@@ -18,16 +22,16 @@ xc_bline bline gnd cap_cmim w=20u l=20u
 xr_tap_gilbert bline tap_gilbert gnd rsil w=2u l=21.7u ; 80 ohm, gilbert sinks run 0.15 V
 xr_tap_front tap_gilbert tap_front gnd rsil w=2u l=29.9u ; 107 ohm, buffers run 22 mV
 xq_chain tap_front bline_base chain_e gnd npn13G2 Nx=1
-xr_chain chain_e gnd gnd rsil w=1.25u l=37.6u
+xr_chain chain_e gnd gnd rsil w=1.25u l=37.6u ; 214 ohm, the master's value before the feed, since the chain carries iref alone
 xc_tap_gilbert tap_gilbert gnd cap_cmim w=10u l=10u
 xc_tap_front tap_front gnd cap_cmim w=10u l=10u
 
 * disable
-* enable_n high switches in a copy of the master eight times its size, which shares iref with
-* it and leaves every stage at a fraction of its current, so no stack's middle node floats up
-* towards vcc
-xq_share master_c bline_base share_e gnd npn13G2 Nx=8 ; takes most of iref while disabled
-xr_share share_e share_sw gnd rsil w=10u l=30u
+* enable_n high switches in a copy of the master eight times its size, which shares iref and
+* the feed with it and leaves every stage at a fraction of its current, so no stack's middle
+* node floats up towards vcc
+xq_share iref bline_base share_e gnd npn13G2 Nx=8 ; takes most of iref while disabled
+xr_share share_e share_sw gnd rsil w=10u l=22u ; 16 ohm, keeps the standby fraction with the feed added
 xq_share_sw share_sw share_b gnd gnd npn13G2 Nx=4
 xr_share_b enable_n share_b gnd rppd w=1u l=250u ; 65 kohm, a few microamps, so the switch only just saturates
 
