@@ -4,8 +4,9 @@ Design review
 The plan of the element was reviewed before any circuit was drawn, by reading and hand
 calculation only. Every failing case below was worked through the plan, and the plan was changed
 to carry each fix before design started. No limit of the specification was eased. Two further
-cases came from a second reading of the plan (S1, S2), and five from a review of the first
-element as built on the schematic (E1 to E5). They are entered at the end of the table.
+cases came from a second reading of the plan (S1, S2), five from a review of the first
+element as built on the schematic (E1 to E5), and four from a review of the drawn core and of
+CI's run time (C1 to C4). They are entered at the end of the table.
 
 The last column names the test or run that covers each case. A run that exists now is named by
 its bench in ``signoff/orastep.toml``; one that comes with later work says so.
@@ -174,3 +175,40 @@ its bench in ``signoff/orastep.toml``; one that comes with later work says so.
        otherwise with the expected phase itself.
      - ``write`` at every corner, and tests of the write measurement with records whose state-1
        and state-3 loads never happen.
+   * - C1
+     - The line from the differential buffer to the Gilbert cell was modelled at 30 um while
+       the drawn pins were at least 75 um apart, which takes the lowest-state gain at ss_hot
+       to -1.8 dB and the tilt over its 3 dB row.
+     - serious
+     - The Gilbert cell stands on the differential buffer, its inputs at the pitch of the
+       buffer's outputs, so the interstage route is 1.22 um a side. element.spice gives it
+       0.12 fF a side, and the loads outside the cells were retuned for the redrawn core.
+     - ``tests/test_layout.py`` holds the interstage load of element.spice to the ports that
+       the drawing scripts report; ``sparams`` at every corner with both cells extracted.
+   * - C2
+     - The Gilbert cell's tail straps, Metal3 at 0.5 um, were about 6.9 ohm a side in series
+       with its 4 ohm emitter resistors, which capacitance-only extraction cannot see.
+     - serious
+     - Every RF strap of both cells is drawn wide, stacked or short enough, through via fields
+       of tens to hundreds of cuts, that its resistance is under a tenth of the resistance in
+       series with it. The drawing scripts report each strap's resistance from its geometry.
+       Extraction stays capacitance only.
+     - ``tests/test_layout.py`` holds every reported strap under a tenth of its series
+       resistance; ``sparams`` at every corner with the redrawn cells.
+   * - C3
+     - The iref pin sat one VBE above the bias line, 2.1 V at ss_cold, which left a reference
+       source tied to vcc 0.27 V. The gain at ss_hot moved 1 dB for 10% of reference current.
+     - serious
+     - The reference enters the bias master's collector directly, and the beta helper takes
+       its base from a node one diode above the pin, fed from vcc by a 19.3 kohm rppd. The pin
+       sits near the bias line, 1.0 V or more below vcc at ss_cold, and every stage current
+       stays within 1.7% of its former value at every corner.
+     - The project's rows ``iref_headroom`` (the pin 0.8 V or more below vcc, every corner),
+       ``gain_min_iref`` and ``phase_rms_iref`` (the specification's limits at 0.85 and 1.15
+       times the reference current, every corner).
+   * - C4
+     - On a slower machine of the same kind the write and vce benches ran past their
+       20-minute time-outs, and CI used 236 CPU-minutes against 90 in the reference run.
+     - serious
+     - BENCH_FIX
+     - The run-time table of the datasheet, from the clean-clone CI run, and CI itself.

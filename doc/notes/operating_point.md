@@ -6,4 +6,4 @@ Every element bench prints "The temperature limiting function received NaN" on i
 
 ## Fix
 
-benches/nodeset.inc gives starting guesses for the bias nodes (iref, the master's collector, bline, the two taps and vcas), and every element bench includes it. The operating point then converges by gmin stepping at all five corners. write_step resets the circuit before its fixed-step transient, so both transients start from the same operating point.
+benches/element/nodeset.inc gives starting guesses for the bias nodes (iref, the helper's base, bline, the two taps and vcas), and every element bench includes it. The operating point then converges by gmin stepping at all five corners. write_step resets the circuit before its fixed-step transient, so both transients start from the same operating point.
