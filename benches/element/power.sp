@@ -1,4 +1,4 @@
-orastep supply power, enabled, state 0
+orastep supply power, enabled then disabled, state 0
 
 * harness
 .include $ROOT/benches/harness/supplies.inc
@@ -29,5 +29,13 @@ echo "supply_mw = $&supply_mw"
 let headroom = v(vcc) - v(iref)
 meas tran headroom_avg avg headroom from=38n to=40n
 echo "iref_headroom_v = $&headroom_avg"
+
+* disabled, for the datasheet's standby figure
+alter ven dc = 0
+tran 10p 40n 0 50p
+let power = -(@vcc_src[dc] * vcc_src#branch + @vddd_src[dc] * vddd_src#branch)
+meas tran standby_w avg power from=38n to=40n
+let standby_mw = standby_w * 1000
+echo "standby_mw = $&standby_mw"
 .endc
 .end
