@@ -21,23 +21,29 @@ $(BUILD)/cosim/element_control_cosim.so: rtl/element_control_cosim.sv rtl/elemen
 	test -f $@ || { cat $(BUILD)/cosim/vlnggen.log; exit 1; }
 
 # gated 110 ghz tone for the write bench
-tone: $(BUILD)/write/tone.inc
+tone: $(BUILD)/write/tone.inc $(BUILD)/write/step_tone.inc
 
-$(BUILD)/write/tone.inc: benches/harness/tone.py
+TONE_SOURCES := benches/harness/tone.py measure/write.py measure/vce.py measure/element.py
+
+$(BUILD)/write/tone.inc: $(TONE_SOURCES)
 	mkdir -p $(BUILD)/write
 	$(PYTHON) benches/harness/tone.py > $@.tmp
+	mv $@.tmp $@
+
+$(BUILD)/write/step_tone.inc: $(TONE_SOURCES)
+	mkdir -p $(BUILD)/write
+	$(PYTHON) benches/harness/tone.py --step > $@.tmp
 	mv $@.tmp $@
 
 # rated tone and the device list for the vce bench
 vce: $(BUILD)/vce/tone.inc $(BUILD)/vce/saves.inc
 
-$(BUILD)/vce/tone.inc: benches/harness/tone.py
+$(BUILD)/vce/tone.inc: $(TONE_SOURCES)
 	mkdir -p $(BUILD)/vce
-	$(PYTHON) benches/harness/tone.py --dbm -15 --loads-ns 10,85,105,125,145,165,185 \
-		--before-ns 1 --after-ns 3 > $@.tmp
+	$(PYTHON) benches/harness/tone.py --vce > $@.tmp
 	mv $@.tmp $@
 
-$(BUILD)/vce/saves.inc: benches/harness/hbt_saves.py benches/element/vce.sp cells/*.spice measure/netlist.py
+$(BUILD)/vce/saves.inc: benches/harness/hbt_saves.py benches/element/vce.sp cells/*.spice measure/netlist.py measure/vce.py
 	mkdir -p $(BUILD)/vce
 	$(PYTHON) benches/harness/hbt_saves.py --saves $@ --script $(BUILD)/vce/vce_max.ngs benches/element/vce.sp cells/*.spice
 

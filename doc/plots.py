@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Draw the datasheet's plots from the output folder of one sign-off run of the element."""
 import argparse
-import importlib.util
 import io
 import math
 import sys
@@ -21,7 +20,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
+from measure import compression as compression_bench  # noqa: E402
+from measure import write as write_bench  # noqa: E402
 from measure.demod import relative_phase  # noqa: E402
+from measure.element import CARRIER_HZ, STATES  # noqa: E402
 from measure.files import read_real_wrdata, read_touchstone  # noqa: E402
 from measure.sparams import (  # noqa: E402
     CENTRE_HZ,
@@ -35,23 +37,12 @@ from measure.sparams import (  # noqa: E402
 )
 
 
-def bench_script(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / "element" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-compression_post = bench_script("compression_post")
-write_post = bench_script("write_post")
-
 GHZ = 1e9
 NS = 1e-9
 PS = 1e-12
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 COMPRESSION_CORNERS = ("tt", "ff_cold")
-STATES = range(4)
 GAIN_BAND_HZ = (90e9, 130e9)
 MATCH_BAND_HZ = STABILITY_BAND_HZ
 
@@ -250,18 +241,18 @@ def load_stability(run):
 def load_write_phase(run):
     path = need(run / "spec" / "write" / WRITE_CORNER / "write_wave.txt")
     time, (tone, output, clock, _, _) = read_real_wrdata(path, vectors=5)
-    edges = [edge for edge, _ in write_post.LOADS]
+    edges = [edge for edge, _ in write_bench.LOADS]
     index = edges.index(WRITE_EDGE_NS)
     with about(path):
-        load = write_post.load_times(time, clock)[index]
+        load = write_bench.load_times(time, clock)[index]
 
-    # each phase is read over two carrier periods from its time, as write_post reads it
-    offsets = np.arange(-round(write_post.BEFORE / PS), round(write_post.SETTLED_AT / PS) + 1, WRITE_STEP_PS) * PS
-    span = 4 / write_post.CARRIER_HZ
+    # each phase is read over two carrier periods from its time, as the write bench reads it
+    offsets = np.arange(-round(write_bench.BEFORE / PS), round(write_bench.SETTLED_AT / PS) + 1, WRITE_STEP_PS) * PS
+    span = 4 / CARRIER_HZ
     inside = (time >= load + offsets[0] - span) & (time <= load + offsets[-1] + 2 * span)
     time, tone, output = time[inside], tone[inside], output[inside]
     with about(path):
-        phase = np.array([relative_phase(time, output, tone, write_post.CARRIER_HZ, load + offset)
+        phase = np.array([relative_phase(time, output, tone, CARRIER_HZ, load + offset)
                           for offset in offsets])
 
     phase = np.degrees(np.unwrap(np.radians(phase)))
@@ -270,22 +261,22 @@ def load_write_phase(run):
         "time_ns": (load + offsets) / NS,
         "phase": phase,
         "load_ns": load / NS,
-        "settle_index": int(np.flatnonzero(np.isclose(offsets, write_post.SETTLE_AT, rtol=0, atol=PS / 2))[0]),
-        "states": (write_post.LOADS[index - 1][1], write_post.LOADS[index][1]),
+        "settle_index": int(np.flatnonzero(np.isclose(offsets, write_bench.SETTLE_AT, rtol=0, atol=PS / 2))[0]),
+        "states": (write_bench.LOADS[index - 1][1], write_bench.LOADS[index][1]),
     }
 
 
 def load_compression(run):
     curves = {}
     for corner in COMPRESSION_CORNERS:
-        for state in compression_post.STATES:
+        for state in compression_bench.STATES:
             path = need(run / "spec" / "compression" / corner / f"compression_state{state}.txt")
             time, (emf, output) = read_real_wrdata(path, vectors=2)
             with about(path):
-                steps = compression_post.step_levels(time, emf, output)
+                steps = compression_bench.step_levels(time, emf, output)
             levels = [level for level, _, _ in steps]
             gains = [gain for _, gain, _ in steps]
-            point, reached = compression_post.one_db_point(levels, gains)
+            point, reached = compression_bench.one_db_point(levels, gains)
             curves[corner, state] = (np.array(levels), np.array(gains), point, reached)
     return curves
 
@@ -394,7 +385,7 @@ def draw_write_phase(trace, run_name):
 
 def draw_compression(curves, run_name):
     figure, axes = new_figure("Gain compression at 110 GHz", run_name)
-    drop = compression_post.COMPRESSION_DB
+    drop = compression_bench.COMPRESSION_DB
     for (corner, state), (levels, gains, point, reached) in curves.items():
         colour = STATE_COLOURS[state]
         if reached:

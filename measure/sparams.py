@@ -3,12 +3,13 @@ import math
 import numpy as np
 
 from measure import MeasureError
+from measure.element import CARRIER_HZ, STATE_STEP_DEG, STATES
+from measure.files import read_sp_wrdata, round_trip_touchstone
 from measure.worst import pick_worst
 
-CENTRE_HZ = 110e9
+CENTRE_HZ = CARRIER_HZ
 MATCH_BAND_HZ = (105e9, 115e9)
 STABILITY_BAND_HZ = (1e9, 200e9)
-STATE_STEP_DEG = 90.0
 
 # Frequencies are matched to this relative tolerance, because ngspice builds
 # its sweep by repeated addition and prints nine digits.
@@ -224,3 +225,20 @@ def sparams_figures(
     for name in ("k_min_dd", "k_min_cc", "delta_max_dd", "delta_max_cc"):
         labels[name] = _where(None, *worst[name][1][1:])
     return figures, labels
+
+
+def read_states(folder):
+    """The 3-port of every state from sp_stateK.txt, as read back from the stateK.s3p written from it."""
+    networks = []
+    for state in STATES:
+        frequency, s = read_sp_wrdata(folder / f"sp_state{state}.txt")
+        networks.append(round_trip_touchstone(folder / f"state{state}.s3p", frequency, s))
+    return networks
+
+
+def sparams_report(networks):
+    """Figure and label lines of the sparams bench."""
+    figures, labels = sparams_figures(networks)
+    lines = [f"{name} = {value:.6g}" for name, value in figures.items()]
+    lines += [f"{name} set by {where}" for name, where in labels.items()]
+    return lines

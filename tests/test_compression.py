@@ -1,23 +1,25 @@
-import importlib.util
 import math
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy.optimize import brentq
 
 from measure import MeasureError
+from measure.compression import (
+    LEVELS_DBM,
+    STATES,
+    STEP_ENDS_NS,
+    available_dbm,
+    compression_report,
+    one_db_point,
+    read_states,
+    step_levels,
+    transducer_gain_db,
+)
+from measure.element import CARRIER_HZ as CARRIER
+from measure.ngspice_log import transient_seconds
+from measure.post import run
 
-ROOT = Path(__file__).resolve().parent.parent
-SCRIPT = ROOT / "benches" / "element" / "compression_post.py"
-SPEC = importlib.util.spec_from_file_location("compression_post", SCRIPT)
-compression_post = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(compression_post)
-
-CARRIER = 110e9
 NS = 1e-9
 # the deck's levels: -40 dBm to 0.6 ns after a 0.3 ns ramp, then 0.3 ns steps with 50 ps ramps
 LEVELS = [-40, -30, -27, -24, -21, -18, -15, -12, -9, -6]
@@ -80,8 +82,14 @@ def interpolated(one_db_dbm):
     return LEVELS[index - 1] + fraction * (LEVELS[index] - LEVELS[index - 1])
 
 
+def post(folder):
+    """What the compression bench's post script prints."""
+    cpu_s = transient_seconds(folder / "run.log", runs=len(STATES))
+    print("\n".join(compression_report(read_states(folder), cpu_s)))
+
+
 def run_post(folder, capsys):
-    compression_post.main(folder)
+    post(folder)
     output = capsys.readouterr().out
     found = {}
     for line in output.splitlines():
@@ -156,34 +164,83 @@ def test_missing_state_fails(tmp_path):
     write_run(tmp_path, [None, None])
     (tmp_path / "compression_state3.txt").unlink()
     with pytest.raises(MeasureError, match="compression_state3.txt"):
-        compression_post.main(tmp_path)
+        post(tmp_path)
 
 
 def test_truncated_record_fails(tmp_path):
     write_run(tmp_path, [None, None], stop_ns=3.1)
     with pytest.raises(MeasureError, match="outside the data"):
-        compression_post.main(tmp_path)
+        post(tmp_path)
 
 
 def test_stimulus_other_than_the_levels_fails(tmp_path):
     write_run(tmp_path, [None, None], levels=[level + 1 for level in LEVELS])
     with pytest.raises(MeasureError, match="dBm step reads"):
-        compression_post.main(tmp_path)
+        post(tmp_path)
 
 
 def test_missing_cpu_time_fails(tmp_path):
     write_run(tmp_path, [None, None])
     (tmp_path / "run.log").write_text("Transient analysis time = 30.5\n")
     with pytest.raises(MeasureError, match="transient analysis times"):
-        compression_post.main(tmp_path)
+        post(tmp_path)
 
 
-def test_script_exits_non_zero_on_a_broken_record(tmp_path):
+def test_post_exits_non_zero_on_a_broken_record(tmp_path, monkeypatch, capsys):
     write_run(tmp_path, [None, None], stop_ns=3.1)
-    result = subprocess.run(
-        [sys.executable, str(SCRIPT)], cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
-        capture_output=True, text=True, timeout=120,
-    )
-    assert result.returncode == 1
-    assert "compression_post" in result.stderr
-    assert " = " not in result.stdout
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        run("compression_post", post)
+    assert stop.value.code == 1
+    output = capsys.readouterr()
+    assert "compression_post" in output.err
+    assert " = " not in output.out
+
+
+# the moved steps
+
+def test_available_power_of_a_known_emf():
+    # 35.566 mV peak from 50 ohm is -25 dBm available; twice the emf is 6.02 dB more
+    assert available_dbm(0.035566) == pytest.approx(-25.0, abs=0.001)
+    assert available_dbm(2 * 0.035566) == pytest.approx(-25.0 + 6.0206, abs=0.001)
+
+
+def test_transducer_gain_of_a_known_voltage():
+    # the emf's own amplitude across 100 ohm, against 50 ohm available: 400 / 200 is 3.01 dB
+    assert transducer_gain_db(1.0, 1.0) == pytest.approx(3.0103, abs=1e-4)
+    assert transducer_gain_db(2.0, 1.0) == pytest.approx(3.0103 + 6.0206, abs=1e-4)
+
+
+def test_one_db_point_between_known_steps():
+    # drops of 0.5 and 2 dB at -30 and -20 dBm put the point a third of the way, at -26.67 dBm
+    point, reached = one_db_point([-40, -30, -20], [10.0, 9.5, 8.0])
+    assert reached
+    assert point == pytest.approx(-26.667, abs=0.001)
+
+
+def test_one_db_point_not_reached_is_the_highest_level():
+    assert one_db_point([-40, -30, -20], [10.0, 9.8, 9.5]) == (-20, False)
+
+
+def test_levels_and_step_ends_pair_up():
+    assert len(LEVELS_DBM) == len(STEP_ENDS_NS) == len(LEVELS)
+    assert LEVELS_DBM == LEVELS
+    assert all(later - earlier == pytest.approx(0.3) for earlier, later in zip(STEP_ENDS_NS, STEP_ENDS_NS[1:]))
+
+
+def test_step_levels_of_a_plain_gain(tmp_path):
+    write_run(tmp_path, [None, None])
+    time, (emf, output) = read_states(tmp_path)[0]
+    steps = step_levels(time, emf, output)
+    assert [level for level, _, _ in steps] == pytest.approx(LEVELS, abs=0.01)
+    assert all(gain == pytest.approx(20 * math.log10(GAIN) + 10 * math.log10(2), abs=0.01) for _, gain, _ in steps)
+
+
+def test_garbled_record_fails(tmp_path):
+    write_run(tmp_path, [None, None])
+    path = tmp_path / "compression_state0.txt"
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="non-numeric"):
+        read_states(tmp_path)

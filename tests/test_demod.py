@@ -3,12 +3,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import MeasureError
+from measure import MeasureError, compression, sparams, write
 from measure.demod import crossing_time, relative_phase, tone_phase, tone_phasor
+from measure.element import CARRIER_HZ as CARRIER
+from measure.element import STATE_STEP_DEG, STATES
 from measure.files import read_real_wrdata
 
 CASES = Path(__file__).parent / "cases"
-CARRIER = 110e9
 PERIOD = 1 / CARRIER
 JUMP = 200e-12
 
@@ -20,6 +21,15 @@ def jumping_tone(seed=7):
     time = time[time <= 400e-12]
     phase = np.radians(np.where(time < JUMP, 30.0, 120.0))
     return time, 0.2 * np.cos(2 * np.pi * CARRIER * time + phase)
+
+
+def test_one_carrier_and_four_states():
+    assert CARRIER == 110e9
+    assert STATES == (0, 1, 2, 3)
+    assert STATE_STEP_DEG == 90.0
+    assert sparams.CENTRE_HZ == CARRIER
+    assert sparams.STATE_STEP_DEG == write.STATE_STEP_DEG == STATE_STEP_DEG
+    assert set(compression.STATES) <= set(STATES)
 
 
 def test_phase_before_and_after_a_jump():

@@ -1,15 +1,15 @@
 import math
-import os
 import re
 import shutil
-import subprocess
-import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
+from measure.post import run as run_post
+from measure.sparams import read_states, sparams_report
+
 ROOT = Path(__file__).resolve().parent.parent
-SCRIPT = ROOT / "benches" / "element" / "sparams_post.py"
 STATES = ROOT / "tests" / "cases" / "sparams_states"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
@@ -21,14 +21,29 @@ NAMES = (
 )
 
 
-def run(folder, cwd=ROOT):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    if folder is None:
-        environment.pop("SIGNOFF_DIR")
-    return subprocess.run(
-        [sys.executable, str(SCRIPT.relative_to(ROOT)) if cwd == ROOT else str(SCRIPT)],
-        cwd=cwd, env=environment, capture_output=True, text=True, timeout=120,
-    )
+def post(folder):
+    """What the sparams bench's post script prints."""
+    print("\n".join(sparams_report(read_states(folder))))
+
+
+@pytest.fixture
+def run(monkeypatch, capsys):
+    """Run the post on a folder through measure.post.run, as signoff would with SIGNOFF_DIR set."""
+    def run_in(folder, cwd=ROOT):
+        with monkeypatch.context() as patch:
+            if folder is None:
+                patch.delenv("SIGNOFF_DIR", raising=False)
+            else:
+                patch.setenv("SIGNOFF_DIR", str(folder))
+            patch.chdir(cwd)
+            try:
+                run_post("sparams_post", post)
+                code = 0
+            except SystemExit as stop:
+                code = stop.code
+        output = capsys.readouterr()
+        return SimpleNamespace(returncode=code, stdout=output.out, stderr=output.err)
+    return run_in
 
 
 def figures_of(stdout):
@@ -49,7 +64,7 @@ def run_folder(tmp_path):
     return tmp_path
 
 
-def test_ideal_shifter(run_folder):
+def test_ideal_shifter(run_folder, run):
     # tests/cases/sparams_states/shifter.cir: states 1 and 3 take a path of
     # 80 deg instead of 90, state 2 has 1.2 times the gain (+1.58 dB), and the
     # common-mode reverse path is far stronger than the differential one
@@ -89,7 +104,7 @@ def test_ideal_shifter(run_folder):
         assert (run_folder / f"state{k}.s3p").is_file()
 
 
-def test_runs_from_another_folder(run_folder, tmp_path_factory):
+def test_runs_from_another_folder(run_folder, run, tmp_path_factory):
     elsewhere = tmp_path_factory.mktemp("elsewhere")
     result = run(run_folder, cwd=elsewhere)
     assert result.returncode == 0, result.stderr
@@ -102,12 +117,12 @@ def check_failure(result, text):
     assert not any(FIGURE.match(line) for line in result.stdout.splitlines())
 
 
-def test_missing_state_fails(run_folder):
+def test_missing_state_fails(run_folder, run):
     (run_folder / "sp_state2.txt").unlink()
     check_failure(run(run_folder), "sp_state2.txt")
 
 
-def test_garbled_state_fails(run_folder):
+def test_garbled_state_fails(run_folder, run):
     path = run_folder / "sp_state3.txt"
     lines = path.read_text().splitlines()
     lines[57] = lines[57].replace("e+10", "e+1O", 1)
@@ -115,7 +130,7 @@ def test_garbled_state_fails(run_folder):
     check_failure(run(run_folder), "non-numeric")
 
 
-def test_ragged_state_fails(run_folder):
+def test_ragged_state_fails(run_folder, run):
     path = run_folder / "sp_state1.txt"
     lines = path.read_text().splitlines()
     lines[-1] = " ".join(lines[-1].split()[:20])
@@ -123,5 +138,5 @@ def test_ragged_state_fails(run_folder):
     check_failure(run(run_folder), "fields")
 
 
-def test_unset_folder_fails():
+def test_unset_folder_fails(run):
     check_failure(run(None), "SIGNOFF_DIR")

@@ -1,131 +1,18 @@
 #!/usr/bin/env python3
-import math
-import re
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from measure import MeasureError  # noqa: E402
-from measure.demod import tone_phasor  # noqa: E402
-from measure.files import read_real_wrdata  # noqa: E402
+from measure.compression import STATES, compression_report, read_states  # noqa: E402
+from measure.ngspice_log import transient_seconds  # noqa: E402
 from measure.post import run  # noqa: E402
-from measure.worst import pick_worst  # noqa: E402
-
-CARRIER_HZ = 110e9
-NS = 1e-9
-SOURCE_OHM = 50.0
-LOAD_OHM = 100.0
-
-# tone levels and the end of each step, as benches/compression.sp drives them
-LEVELS_DBM = [-40, -30, -27, -24, -21, -18, -15, -12, -9, -6]
-STEP_ENDS_NS = [0.6, 0.9, 1.2, 1.5, 1.8, 2.1, 2.4, 2.7, 3.0, 3.3]
-RATED_DBM = -15
-STATES = (0, 3)
-
-WINDOW_PERIODS = 10
-GUARD = 5e-12
-LEVEL_TOLERANCE_DB = 0.05
-COMPRESSION_DB = 1.0
-
-
-def available_dbm(emf_peak):
-    return 10 * math.log10(emf_peak**2 / (8 * SOURCE_OHM) / 1e-3)
-
-
-def transducer_gain_db(output_peak, emf_peak):
-    """Gain into the differential load from the source's available power."""
-    return 10 * math.log10((output_peak**2 / (2 * LOAD_OHM)) / (emf_peak**2 / (8 * SOURCE_OHM)))
-
-
-def step_levels(time, emf, output):
-    """Input level, gain and drift over the hold of every step.
-
-    Each step is read over WINDOW_PERIODS whole carrier periods that end
-    GUARD before the step does. The drift is the gain there against the
-    window just before it, to show whether the hold was long enough.
-    """
-    period = 1 / CARRIER_HZ
-    span = WINDOW_PERIODS * period
-    steps = []
-    for nominal, end in zip(LEVELS_DBM, STEP_ENDS_NS):
-        last = end * NS - GUARD - span
-        gains = []
-        for start in (last - span, last):
-            emf_peak = abs(tone_phasor(time, emf, CARRIER_HZ, start, WINDOW_PERIODS))
-            output_peak = abs(tone_phasor(time, output, CARRIER_HZ, start, WINDOW_PERIODS))
-            if emf_peak == 0 or output_peak == 0:
-                raise MeasureError(f"no tone in the {nominal} dBm step")
-            gains.append(transducer_gain_db(output_peak, emf_peak))
-
-        level = available_dbm(emf_peak)
-        if abs(level - nominal) > LEVEL_TOLERANCE_DB:
-            raise MeasureError(f"the {nominal} dBm step reads {level:.3f} dBm at the source")
-        steps.append((level, gains[1], gains[1] - gains[0]))
-    return steps
-
-
-def one_db_point(levels, gains):
-    """Input level where the gain has dropped 1 dB below the first step's, by linear interpolation.
-
-    Returns the level and whether the drop was reached; when it was not,
-    the level is the highest one, a lower bound.
-    """
-    drop = [gains[0] - gain for gain in gains]
-    for index in range(1, len(levels)):
-        if drop[index] >= COMPRESSION_DB:
-            low, high = levels[index - 1], levels[index]
-            fraction = (COMPRESSION_DB - drop[index - 1]) / (drop[index] - drop[index - 1])
-            return low + fraction * (high - low), True
-    return levels[-1], False
-
-
-def cpu_seconds(folder):
-    log = (folder / "run.log").read_text(errors="replace")
-    times = re.findall(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", log)
-    if len(times) != len(STATES):
-        raise MeasureError(f"run.log has {len(times)} transient analysis times, expected {len(STATES)}")
-    return sum(float(value) for value in times)
 
 
 def main(folder):
-    points = {}
-    reached = {}
-    small_signal = {}
-    rated = {}
-    drifts = []
-    for state in STATES:
-        time, (emf, output) = read_real_wrdata(folder / f"compression_state{state}.txt", vectors=2)
-        steps = step_levels(time, emf, output)
-        levels = [level for level, _, _ in steps]
-        gains = [gain for _, gain, _ in steps]
-        points[state], reached[state] = one_db_point(levels, gains)
-        small_signal[state] = gains[0]
-        rated[state] = gains[0] - gains[LEVELS_DBM.index(RATED_DBM)]
-        drifts += [((state, nominal), abs(drift)) for nominal, (_, _, drift) in zip(LEVELS_DBM, steps)]
-
-    p1db, p1db_state = pick_worst(points, "min")
-    rated_worst, rated_state = pick_worst(rated, "max")
-    drift, drift_where = pick_worst(drifts, "max")
-
-    print(f"p1db_dbm = {p1db:.4g}")
-    for state in STATES:
-        print(f"p1db_s{state}_dbm = {points[state]:.4g}")
-    for state in STATES:
-        print(f"small_signal_gain_s{state}_db = {small_signal[state]:.4g}")
-    print(f"rated_compression_db = {rated_worst:.4g}")
-    for state in STATES:
-        print(f"rated_compression_s{state}_db = {rated[state]:.4g}")
-    print(f"hold_drift_db = {drift:.3g}")
-    print(f"cpu_s = {cpu_seconds(folder):.4g}")
-    print(f"p1db_dbm set by state {p1db_state}")
-    for state in STATES:
-        if not reached[state]:
-            print(f"state {state} lost less than 1 dB up to {LEVELS_DBM[-1]} dBm, so its point is a lower bound")
-    print(f"rated_compression_db set by state {rated_state} at {RATED_DBM} dBm")
-    print(f"hold_drift_db set by state {drift_where[0]} at {drift_where[1]} dBm")
+    records = read_states(folder)
+    cpu_s = transient_seconds(folder / "run.log", runs=len(STATES))
+    print("\n".join(compression_report(records, cpu_s)))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Build the vce bench's device list from the cells: a save list and an ngspice script
-that finds the largest collector-emitter voltage of every npn13G2 (generated, not committed).
+"""Build the vce bench's device list from the cells: a save list and an ngspice script that finds
+the largest collector-emitter voltage of every npn13G2, over the run and in each case (generated,
+not committed).
 """
 import argparse
 import sys
@@ -10,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from measure import MeasureError  # noqa: E402
 from measure.netlist import leaf_instances  # noqa: E402
+from measure.vce import CASES  # noqa: E402
 
 
 def voltage(net):
@@ -34,6 +36,7 @@ def main():
     nets = sorted({net for _, _, pins in devices for net in (pins[0], pins[2]) if net != "0"})
     Path(args.saves).write_text("".join(f".save v({net})\n" for net in nets))
 
+    # whole run
     lines = ["*ng_script", "let vce_worst = -1", "set vce_device = none"]
     for path, _, pins in devices:
         lines += [
@@ -51,6 +54,28 @@ def main():
         "echo \"vce_max_v = $&vce_worst\"",
         "echo \"vce_max_v set by $vce_device\"",
     ]
+
+    # each case, over the time points inside its window; a window with no points prints -1
+    for name, start, stop in CASES:
+        lines += [
+            f"let case_mask = (time ge {start:g}e-9) * (time le {stop:g}e-9)",
+            "let case_worst = -1",
+            "set case_device = none",
+            "if vecmax(case_mask) > 0",
+        ]
+        for path, _, pins in devices:
+            lines += [
+                f"  let vce_this = vecmax(({voltage(pins[0])} - {voltage(pins[2])}) * case_mask - 10 * (1 - case_mask))",
+                "  if vce_this > case_worst",
+                "    let case_worst = vce_this",
+                f"    set case_device = {path}",
+                "  end",
+            ]
+        lines += [
+            "end",
+            f"echo \"vce_{name}_v = $&case_worst\"",
+            f"echo \"vce_{name}_v set by $case_device\"",
+        ]
     Path(args.script).write_text("\n".join(lines) + "\n")
 
 

@@ -1,6 +1,18 @@
 * control stimulus, 50 MHz with 50 ps edges through 50 ohm
 * writes at 45 (state 0, enable), 85 (1), 105 (3), 125 (0), 145 (2), 165 (foreign address)
-vclk clk_src 0 pulse(0 {vddd} 5n 50p 50p 9.95n 20n)
+* the clock's rising edges carry a vertex just past the bridge's upper threshold (0.55 of vddd),
+* so that a time point falls there and the register is clocked at the crossing itself; with
+* the tone off across the loads the free step would otherwise detect it up to 8 ps late
+vclk clk_src 0 pwl(0 0
++ 5n 0 5.0276n {0.552*vddd} 5.05n {vddd} 15n {vddd} 15.05n 0
++ 25n 0 25.0276n {0.552*vddd} 25.05n {vddd} 35n {vddd} 35.05n 0
++ 45n 0 45.0276n {0.552*vddd} 45.05n {vddd} 55n {vddd} 55.05n 0
++ 65n 0 65.0276n {0.552*vddd} 65.05n {vddd} 75n {vddd} 75.05n 0
++ 85n 0 85.0276n {0.552*vddd} 85.05n {vddd} 95n {vddd} 95.05n 0
++ 105n 0 105.0276n {0.552*vddd} 105.05n {vddd} 115n {vddd} 115.05n 0
++ 125n 0 125.0276n {0.552*vddd} 125.05n {vddd} 135n {vddd} 135.05n 0
++ 145n 0 145.0276n {0.552*vddd} 145.05n {vddd} 155n {vddd} 155.05n 0
++ 165n 0 165.0276n {0.552*vddd} 165.05n {vddd})
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 2n 0 2.05n {vddd})
 rrst rst_src rst_n 50

@@ -2,7 +2,7 @@
 
 The compression bench drives the element from 50 ohm with a 110 GHz tone whose level steps within one transient, with the control held static and 50 ohm from each output behind the driver's DC blocks. The tone is a sine times a PWL envelope, written in the deck. The envelope holds -40 dBm to 0.6 ns, then steps from -30 to -6 dBm in 3 dB steps of 0.3 ns with 50 ps ramps. States 0 and 3 are run, each after a reset.
 
-The post script demodulates the source EMF and the differential load voltage over ten whole carrier periods that end 5 ps before each step does. The gain is the transducer gain into 100 ohm from the available power, and each step's gain is compared with that of the -40 dBm step. p1db_dbm is the input level at which the gain has dropped by 1 dB, interpolated on straight lines between steps, in the worse state. When no step loses 1 dB, the highest level is printed and the post says that the point is a lower bound. A step whose source level differs from its nominal level by more than 0.05 dB fails the run, so the deck and the post cannot drift apart.
+The post script demodulates the source EMF and the differential load voltage over ten whole carrier periods that end 5 ps before each step does. The gain is the transducer gain into 100 ohm from the available power, and each step's gain is compared with that of the -40 dBm step. p1db_dbm is the input level at which the gain has dropped by 1 dB, interpolated on straight lines between steps, in the worse state. When no step loses 1 dB, the highest level is printed and the post says that the point is a lower bound. A step whose source level differs from its nominal level by more than 0.05 dB fails the run, so the deck and the post cannot drift apart. The levels, the step ends and the reading of the steps are held in measure/compression.py, which the post script and the datasheet's plot share.
 
 | Figure | Meaning |
 |---|---|

@@ -10,6 +10,8 @@ The phase 1 ns after each load was compared with the phase 3 ns after the same l
 
 The target now comes from the expected step whenever the settled phase does not confirm it. In the post's tests, a synthetic record whose state-3 load never happens reads 180 degrees at the 105 ns load, and one whose state-1 load never happens reads 90 degrees at 85 ns. The earlier comparison read both as settled. A register that loads 1.5 ns late still reads over 80 degrees, because the phase 1 ns after the clock edge is that of the old state.
 
+The tone is on only around the reads (see the note on the tone of the write bench). The tests of the measurement code give their synthetic records the same windows, and still read 180 and 90 degrees for the lost loads and over 80 degrees for the late register.
+
 ## Result
 
 Every settled phase of the run lies within 15 degrees of its step, so the new measure reads the same as the earlier one on it.

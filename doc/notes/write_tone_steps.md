@@ -30,3 +30,22 @@ Run at every corner, the state step of the free-step run at reltol 1e-4 differed
 ## Step control of the step check
 
 With the core extracted and the chain retuned, the write_step bench read a step_check_deg of 1.028 degrees at ff_cold, above its 1 degree row. Its log and the write bench's log differ in one line: the write bench prints "Reducing trtol to 1 for xspice 'A' devices", because it holds the cosimulated logic and its bridges, while write_step drives the kit buffers from plain sources and kept ngspice's default trtol of 7. The free step that write_step checked was therefore coarser than the write bench's own. write_step now sets trtol=1, which is the write bench's step control, and reads 0.043 degrees at ff_cold (`signoff sim signoff/orastep.toml write_step --corner ff_cold`), with 86,000 accepted points against 45,000 before. Tightening reltol to 2e-5 at trtol 7 had read 0.78 degrees.
+
+## Windows around the reads
+
+With the tone on from 2 ns before each load to 3.5 ns after it, 99% of the write bench's 327,000 accepted points at tt lay inside the windows, about 10,000 a nanosecond, and the bench took 799 s of CPU (circuit of commit e4248ac). The tone is now on only around the twelve instants at which a figure reads the phase (84, 86, 88, 106, 108, 126, 128, 146, 148, 164, 166 and 168 ns), each for 0.28 ns: a 0.1 ns rise, 0.1 ns to the nominal read time, 0.05 ns that cover the clock's 25 ps crossing delay and the two carrier periods read, and a 0.03 ns fall. The windows come from measure/write.py, which the tone generator and the post script share.
+
+The lead was checked at tt with the element held in state 0 through benches/harness/static_control.inc, against a tone that stays on, with the write bench's options and free step (ngspice on the circuit of commit 8fc4d6d). The table gives the phase and gain read at each lead, less those of the continuous tone.
+
+| Rise (ns) | Lead (ns) | Phase (deg) | Gain (dB) |
+|---|---|---|---|
+| 0.1 | 0.05 | 0.082 | -0.012 |
+| 0.1 | 0.1 | -0.007 | -0.0002 |
+| 0.1 | 0.15 | -0.005 | -0.0008 |
+| 0.1 | 0.3 | -0.003 | -0.0003 |
+| 0.3 | 0.05 | 0.023 | -0.004 |
+| 0.3 | 0.1 | -0.004 | -0.0002 |
+
+The RF network settles to 0.01 degree within 0.1 ns of the end of a 0.1 ns rise, and the actual lead is 25 ps longer, because the reads follow the clock's crossing. The fall only has to come after the read, and is short, because the points of a falling tone cost as much as those of a full one.
+
+The write_step bench uses the same windows around its own three reads. The select input moves at 0.35 ns, state 0 is read 0.1 ns before that, and the settling and the settled state 1 are read 1 and 3 ns after it, so the fixed-step run covers 3.43 ns (34,300 points) instead of 8.5 ns.
