@@ -5,6 +5,7 @@
 * sink above 0.65 V at ss_cold and the pair out of saturation at 2.625 V
 xr_in_top vcc in_a gnd rppd w=1u l=12.4u ; 3.2 kohm, weight 0.62 of vcc
 xr_in_ctrl ctrl in_a gnd rppd w=1u l=30.8u ; 8 kohm, weight 0.25 of ctrl, a light load on the kit buffer
+xc_in_speed ctrl in_a cap_cmim w=3u l=3u ; 14 ff across the 8 kohm, so the base follows the logic edge at once
 xr_in_bot in_a gnd gnd rppd w=1u l=59.2u ; 15.4 kohm
 xr_ref_top vcc in_r gnd rppd w=1u l=12.4u
 xr_ref_vddd vddd in_r gnd rppd w=1u l=61.5u ; 16 kohm, weight 0.125 of vddd, mid-swing

@@ -12,11 +12,11 @@ LOAD_OHM = 100.0
 
 # tone levels and the end of each step, as benches/element/compression.sp drives them
 LEVELS_DBM = [-40, -30, -27, -24, -21, -18, -15, -12, -9, -6]
-STEP_ENDS_NS = [0.6, 0.9, 1.2, 1.5, 1.8, 2.1, 2.4, 2.7, 3.0, 3.3]
+STEP_ENDS_NS = [0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5, 1.7, 1.9, 2.1]
 RATED_DBM = -15
 STATES = (0, 3)
 
-WINDOW_PERIODS = 10
+WINDOW_PERIODS = 6
 GUARD = 5e-12
 LEVEL_TOLERANCE_DB = 0.05
 COMPRESSION_DB = 1.0

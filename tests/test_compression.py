@@ -21,7 +21,7 @@ from measure.ngspice_log import transient_seconds
 from measure.post import run
 
 NS = 1e-9
-# the deck's levels: -40 dBm to 0.6 ns after a 0.3 ns ramp, then 0.3 ns steps with 50 ps ramps
+# the deck's levels: -40 dBm to 0.3 ns after a 0.1 ns ramp, then 0.2 ns steps with 50 ps ramps
 LEVELS = [-40, -30, -27, -24, -21, -18, -15, -12, -9, -6]
 GAIN = 4.0
 
@@ -31,10 +31,10 @@ def emf(dbm):
 
 
 def envelope(time, levels=LEVELS):
-    vertices = [(0.0, 0.0), (0.3 * NS, emf(levels[0])), (0.6 * NS, emf(levels[0]))]
+    vertices = [(0.0, 0.0), (0.1 * NS, emf(levels[0])), (0.3 * NS, emf(levels[0]))]
     for index, level in enumerate(levels[1:], 1):
-        end = (0.6 + 0.3 * (index - 1)) * NS
-        vertices += [(end + 0.05 * NS, emf(level)), (end + 0.3 * NS, emf(level))]
+        end = (0.3 + 0.2 * (index - 1)) * NS
+        vertices += [(end + 0.05 * NS, emf(level)), (end + 0.2 * NS, emf(level))]
     times, values = zip(*vertices)
     return np.interp(time, times, values)
 
@@ -54,7 +54,7 @@ def limiter(one_db_dbm):
     return GAIN * emf(one_db_dbm) / ONE_DB_DRIVE
 
 
-def write_record(path, clip=None, levels=LEVELS, stop_ns=3.3):
+def write_record(path, clip=None, levels=LEVELS, stop_ns=2.1):
     time = np.arange(0, stop_ns * NS + 1e-15, 0.1e-12)
     source = envelope(time, levels) * np.sin(2 * math.pi * CARRIER * time)
     if clip is None:
@@ -168,7 +168,7 @@ def test_missing_state_fails(tmp_path):
 
 
 def test_truncated_record_fails(tmp_path):
-    write_run(tmp_path, [None, None], stop_ns=3.1)
+    write_run(tmp_path, [None, None], stop_ns=1.9)
     with pytest.raises(MeasureError, match="outside the data"):
         post(tmp_path)
 
@@ -187,7 +187,7 @@ def test_missing_cpu_time_fails(tmp_path):
 
 
 def test_post_exits_non_zero_on_a_broken_record(tmp_path, monkeypatch, capsys):
-    write_run(tmp_path, [None, None], stop_ns=3.1)
+    write_run(tmp_path, [None, None], stop_ns=1.9)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit) as stop:
         run("compression_post", post)
@@ -225,7 +225,7 @@ def test_one_db_point_not_reached_is_the_highest_level():
 def test_levels_and_step_ends_pair_up():
     assert len(LEVELS_DBM) == len(STEP_ENDS_NS) == len(LEVELS)
     assert LEVELS_DBM == LEVELS
-    assert all(later - earlier == pytest.approx(0.3) for earlier, later in zip(STEP_ENDS_NS, STEP_ENDS_NS[1:]))
+    assert all(later - earlier == pytest.approx(0.2) for earlier, later in zip(STEP_ENDS_NS, STEP_ENDS_NS[1:]))
 
 
 def test_step_levels_of_a_plain_gain(tmp_path):

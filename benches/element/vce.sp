@@ -39,7 +39,8 @@ raddr1 addr1 0 50
 raddr0 addr0 vddd 50
 
 * reltol 3e-4 reads every case's peak within 0.5 mV of reltol 1e-4 in two thirds of the time
-.options method=gear reltol=3e-4
+* klu, which only .noise cannot use, runs this transient faster than the default solver
+.options method=gear reltol=3e-4 klu
 .control
 tran 0.3p 186n 0 100p
 rusage trantime

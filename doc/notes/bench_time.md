@@ -57,7 +57,11 @@ A first shortened run put the reset window at 0.5 ns, straight after the operati
 
 ## Compression
 
-The compression bench is unchanged. It took 67 to 86 s a corner in the reference run. A 0.15 ps step ran 1.6 times faster, but moved the gain at tt by up to 0.07 dB and p1db_dbm by 0.05 dB, against 0.02 dB for the step from 0.1 to 0.05 ps, so the step stays at 0.1 ps.
+The compression bench holds each level for 0.2 ns instead of 0.3 ns, reads it over six carrier periods instead of ten, and starts from a 0.1 ns rise to -40 dBm held to 0.3 ns, so each state runs 2.1 ns instead of 3.3 ns. Its fixed step went from 0.1 to 0.125 ps. The note on the compression bench gives the figures before and after, which moved by 0.01 dB in p1db_dbm at tt and ff_cold.
+
+## Solver
+
+The write, write_step, vce and compression decks run with KLU, which the notes on ngspice here rule out only for .noise. On copies of one netlist at tt, with two runs at a time, the write bench took 79 s against 110 s with the default solver, and the compression bench 64 s against 67 s, with every printed figure the same to its last digit.
 
 ## Run times
 
