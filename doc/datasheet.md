@@ -66,14 +66,15 @@ Asserting rst_n clears phase and enable at once, so the element sits disabled af
 | vcc | 2.375 | 2.5 | 2.625 | V |
 | vddd | 1.08 | 1.2 | 1.32 | V |
 | Ambient temperature | 0 | 27 | 85 | C |
-| iref, from a source tied to vcc | | 1.125 | | mA |
+| iref, from a source tied to vcc | 0.956 | 1.125 | 1.294 | mA |
+| Voltage across the iref source (vcc less the pin) | 0.89 | | | V |
 | Carrier frequency | 105 | 110 | 115 | GHz |
 | Carrier level at rf_in | | -25 | -15 | dBm |
 | Source impedance | | 50 | | ohm |
 | Load, differential, through DC blocks | | 100 | | ohm |
 | Control clock | | 50 | | MHz |
 
-The reference current is taken as exact at every corner. -15 dBm is the rated maximum carrier level, at which the collector-emitter voltage row is run. The corners of every table are tt (2.5 V, 27 C), ss_cold (2.375 V, 0 C), ss_hot (2.375 V, 85 C), ff_hot (2.625 V, 85 C) and ff_cold (2.625 V, 0 C), with the kit's slow or fast HBT, resistor and capacitor models at the slow and fast corners.
+The specification's gain and phase rows hold over 0.85 to 1.15 times the nominal reference current at every corner, which the project's rows gain_min_iref and phase_rms_iref check. The pin sits 1.15 to 1.48 V above ground over that range and the five corners, so the source must keep its current with 0.89 V across it (ss_hot, 1.15 times nominal). Every stage current stays within 5% of proportion to iref from 0.73 to 1.41 mA. Above about 1.28 times nominal at ss_hot the helper's base current outgrows the feed of its level-shift diode and the bias collapses. These bias figures come from operating points on commit e4248ac with the bias cell of commit 5d6c7cd, recorded in the note on reference input headroom. -15 dBm is the rated maximum carrier level, at which the collector-emitter voltage row is run. The corners of every table are tt (2.5 V, 27 C), ss_cold (2.375 V, 0 C), ss_hot (2.375 V, 85 C), ff_hot (2.625 V, 85 C) and ff_cold (2.625 V, 0 C), with the kit's slow or fast HBT, resistor and capacitor models at the slow and fast corners.
 
 ## Electrical characteristics
 
