@@ -210,5 +210,7 @@ its bench in ``signoff/orastep.toml``; one that comes with later work says so.
      - On a slower machine of the same kind the write and vce benches ran past their
        20-minute time-outs, and CI used 236 CPU-minutes against 90 in the reference run.
      - serious
-     - BENCH_FIX
+     - The write, write_step and vce benches carry the tone only where a figure reads the
+       phase or the peak, the compression bench holds each level 0.2 ns with a 0.125 ps step,
+       and the four run with KLU. Their time-outs are ten times the times measured here or more.
      - The run-time table of the datasheet, from the clean-clone CI run, and CI itself.

@@ -48,8 +48,6 @@ MATCH_BAND_HZ = STABILITY_BAND_HZ
 
 # the load at 125 ns takes the element from state 3 to state 0, so both switch drivers flip
 WRITE_CORNER = "tt"
-WRITE_EDGE_NS = 125
-WRITE_STEP_PS = 5
 
 MODEL_COLUMNS = ["source", "state", "freq_ghz", "gain_db", "phase_deg", "gain_error_db", "phase_error_deg"]
 MODEL_SOURCES = ("transistors", "model")
@@ -239,31 +237,21 @@ def load_stability(run):
 
 
 def load_write_phase(run):
+    """Phase of each state load 1 ns and 3 ns after it, against the expected step from state 0."""
     path = need(run / "spec" / "write" / WRITE_CORNER / "write_wave.txt")
     time, (tone, output, clock, _, _) = read_real_wrdata(path, vectors=5)
-    edges = [edge for edge, _ in write_bench.LOADS]
-    index = edges.index(WRITE_EDGE_NS)
     with about(path):
-        load = write_bench.load_times(time, clock)[index]
-
-    # each phase is read over two carrier periods from its time, as the write bench reads it
-    offsets = np.arange(-round(write_bench.BEFORE / PS), round(write_bench.SETTLED_AT / PS) + 1, WRITE_STEP_PS) * PS
-    span = 4 / CARRIER_HZ
-    inside = (time >= load + offsets[0] - span) & (time <= load + offsets[-1] + 2 * span)
-    time, tone, output = time[inside], tone[inside], output[inside]
-    with about(path):
-        phase = np.array([relative_phase(time, output, tone, CARRIER_HZ, load + offset)
-                          for offset in offsets])
-
-    phase = np.degrees(np.unwrap(np.radians(phase)))
-    phase -= phase[-1]
-    return {
-        "time_ns": (load + offsets) / NS,
-        "phase": phase,
-        "load_ns": load / NS,
-        "settle_index": int(np.flatnonzero(np.isclose(offsets, write_bench.SETTLE_AT, rtol=0, atol=PS / 2))[0]),
-        "states": (write_bench.LOADS[index - 1][1], write_bench.LOADS[index][1]),
-    }
+        loads = dict(zip((edge for edge, _ in write_bench.LOADS), write_bench.load_times(time, clock)))
+        first = relative_phase(time, output, tone, CARRIER_HZ, loads[write_bench.FIRST_STATE_EDGE] - write_bench.BEFORE)
+        reads = []
+        for (edge, state), (_, previous) in zip(write_bench.LOADS[1:], write_bench.LOADS):
+            if state is None:
+                continue
+            expected = first + STATE_STEP_DEG * state
+            errors = [float(wrap_degrees(relative_phase(time, output, tone, CARRIER_HZ, loads[edge] + at) - expected))
+                      for at in (write_bench.SETTLE_AT, write_bench.SETTLED_AT)]
+            reads.append((edge, previous, state, errors))
+    return reads
 
 
 def load_compression(run):
@@ -358,28 +346,17 @@ def draw_stability(curves, run_name):
     return figure
 
 
-def draw_write_phase(trace, run_name):
-    before, after = trace["states"]
-    figure, axes = new_figure(
-        f"Output phase across a write from state {before} to state {after}, {WRITE_CORNER}", run_name)
-    time = trace["time_ns"]
-    axes.plot(time, trace["phase"], color="C0")
-
-    load = trace["load_ns"]
-    settle_time = time[trace["settle_index"]]
-    settle_phase = trace["phase"][trace["settle_index"]]
-    axes.axvline(load, color="0.2", linestyle="--", linewidth=0.8)
-    axes.axvline(settle_time, color="C3", linestyle=":", linewidth=0.8)
-    axes.plot([settle_time], [settle_phase], "o", color="C3", markersize=4)
-    axes.annotate("clock edge loads the word", (load, 0.5), xycoords=("data", "axes fraction"),
-                  xytext=(-4, 0), textcoords="offset points", rotation=90, ha="right", va="center")
-    axes.annotate(f"1 ns later: {settle_phase:.2f} deg", (settle_time, settle_phase),
-                  xytext=(6, -14), textcoords="offset points", color="C3")
-
-    axes.set_xlabel("time (ns)")
-    axes.set_ylabel("phase from its value 3 ns after the load (deg)")
-    axes.set_xlim(time[0], time[-1])
-    figure.subplots_adjust(left=0.12, right=0.97, bottom=0.16, top=0.92)
+def draw_write_phase(reads, run_name):
+    figure, axes = new_figure(f"Output phase after each write, against the new state's step, {WRITE_CORNER}", run_name)
+    places = np.arange(len(reads))
+    for offset, index, label, colour in ((-0.1, 0, "1 ns after the load", "C3"), (0.1, 1, "3 ns after the load", "C0")):
+        axes.plot(places + offset, [errors[index] for _, _, _, errors in reads], "o", color=colour, label=label)
+    axes.axhline(0.0, color="0.2", linewidth=0.6)
+    axes.set_xticks(places)
+    axes.set_xticklabels([f"{edge} ns\nstate {previous} to {state}" for edge, previous, state, _ in reads])
+    axes.set_ylabel("phase less the expected step (deg)")
+    axes.legend(loc="best", fontsize="small")
+    figure.subplots_adjust(left=0.12, right=0.97, bottom=0.2, top=0.92)
     return figure
 
 

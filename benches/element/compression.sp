@@ -28,8 +28,8 @@ rload_n load_n 0 50
 
 * the step is held at 0.125 ps, because the free step weighs its error against the large bias
 * charges, which errs most at the reference level and read 0.9 dB less compression at -15 dBm
-* klu, which only .noise cannot use, runs this transient faster than the default solver
-.options method=gear reltol=1e-4 klu
+* the default solver, as klu found no operating point at ss_hot
+.options method=gear reltol=1e-4
 .control
 * reset before each state, because an operating point started from the last transient's end
 * leaves the differential buffer all to one side

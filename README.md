@@ -56,7 +56,7 @@ The input compression row is out of reach with this architecture: the gain at 11
 
 ## Model
 
-model/ gives the gain error, phase error and noise figure of each state from 105 to 115 GHz as a cascade of complex block gains: the RC-CR split at the buffer bases, the selector's selected and leaking paths, the balun's two secondary ends, the differential buffer's mixed-mode gains and the Gilbert cell's gains in each polarity, with the noise by Friis from each block's own devices. The model bench simulates the four block decks in model/decks at the corner, builds the model, simulates the element's four states with the same netlist, and prints the gap between the two RMS phase errors at 110 GHz. In the run above the gap is 0.13 degrees at worst (ss_hot) against the 2 degree limit.
+model/ gives the gain error, phase error and noise figure of each state from 105 to 115 GHz as a cascade of complex block gains: the RC-CR split at the buffer bases, the selector's selected and leaking paths, the balun's two secondary ends, the differential buffer's mixed-mode gains and the Gilbert cell's gains in each polarity, with the noise by Friis from each block's own devices. The model bench simulates the four block decks in model/decks at the corner, each of which instantiates the element's own parts from cells/element.spice (its grid, bias, front, balun network and stages) and copies none of its netlist, builds the model, simulates the element's four states with the same netlist, and prints the gap between the two RMS phase errors at 110 GHz. In the run above the gap is 0.13 degrees at worst (ss_hot) against the 2 degree limit.
 
 ## Ports
 
@@ -67,7 +67,7 @@ model/ gives the gain error, phase error and noise figure of each state from 105
 | sel_q | in | 1.2 V logic | phase bit 0, from the register through sg13g2_buf_2 |
 | invert | in | 1.2 V logic | phase bit 1, from the register through sg13g2_buf_2 |
 | enable_n | in | 1.2 V logic | low enables the element, from the enable register through sg13g2_inv_2 |
-| iref | in | analog | reference current, 1.125 mA into the pin from a source tied to vcc |
+| iref | in | analog | reference current, 1.125 mA (0.956 to 1.294 mA) into the pin from a source tied to vcc, with 0.89 V or more across the source |
 | vcc | supply | 2.5 V | analog supply |
 | vddd | supply | 1.2 V | logic supply of the switch drivers' references |
 | gnd | supply | 0 V | ground |
@@ -103,13 +103,13 @@ The figures come from `signoff run signoff/orastep_diff_buffer.toml` and `signof
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written subcircuit a block, and element.spice, the level above them |
-| layout/ | the drawing scripts of the differential buffer and the Gilbert cell |
+| layout/ | the drawing scripts of the differential buffer and the Gilbert cell, and the placement of one on the other |
 | rtl/ | the control logic and its d_cosim wrapper |
 | tb/ | the self-checking logic testbench (Verilator), the reset test (Icarus) and their run scripts |
 | flow/ | the OpenROAD flow of the control block: configuration, constraints and run script |
 | model/ | the element's model, its block decks and the model bench |
-| benches/ | ngspice decks, their include files and the Python post scripts |
-| measure/ | measurement code: S-parameter files, mixed mode, Rollett K, I/Q demodulation |
+| benches/ | ngspice decks by design under test: harness/ (supplies, sources, loads, control drive, and the generators of the tone and the vce device list; it instantiates no design), element/ (the element's decks and their post scripts) and blocks/ (block benches) |
+| measure/ | measurement code: S-parameter files, mixed mode, Rollett K, I/Q demodulation, and the figures of every element bench |
 | tests/ | tests of the measurement code, with the inputs that the project writes in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the three sign-off configurations, the locked limits and the pending list |
 | doc/ | the datasheet and its plots, the scripts that draw them from a sign-off run, the design review table and the design notes |

@@ -153,7 +153,7 @@ The model (model/chain.py) gives the single-ended to differential S21 of each st
 
 Q_I and Q_Q are the quadrature network's outputs at the two buffer bases, G_s and L_s the selector's selected and leaking transconductances in its state, Z_p and Z_n the balun's transimpedances to each secondary end, A the differential buffer's mixed-mode gains, and G_dd,p and G_dc,p the Gilbert cell's differential and common-mode to differential gains in each polarity. N_k is the noise of block k's own devices at its output, A_k the gain from E to that output, and R_s the 50 ohm source.
 
-The block figures come from four block decks in model/decks, which the model bench simulates at the corner through the same header and netlist as the element's rows, each block loaded by its real next stage.
+The block figures come from four block decks in model/decks, which the model bench simulates at the corner through the same header and netlist as the element's rows, each block loaded by its real next stage. The decks instantiate the parts that cells/element.spice builds the element from (element_grid, element_bias, element_split, element_steer, balun_network, diff_stage and gilbert_stage), so they hold no copy of the element's netlist.
 
 | Deck | Block | Drive | Load | Figures |
 |---|---|---|---|---|

@@ -61,7 +61,7 @@ The compression bench holds each level for 0.2 ns instead of 0.3 ns, reads it ov
 
 ## Solver
 
-The write, write_step, vce and compression decks run with KLU, which the notes on ngspice here rule out only for .noise. On copies of one netlist at tt, with two runs at a time, the write bench took 79 s against 110 s with the default solver, and the compression bench 64 s against 67 s, with every printed figure the same to its last digit.
+The write, write_step and vce decks run with KLU, which the notes on ngspice here rule out only for .noise. On copies of one netlist at tt, with two runs at a time, the write bench took 79 s against 110 s with the default solver, with every printed figure the same to its last digit. The compression bench gained only 4% with KLU, and in the clean-clone run of commit 538d7ff its operating point at ss_hot failed with "timestep too small", so it keeps the default solver.
 
 ## Run times
 
