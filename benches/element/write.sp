@@ -18,7 +18,7 @@ rload_p load_p 0 50
 rload_n load_n 0 50
 
 * klu, which only .noise cannot use, runs this transient faster than the default solver
-.options method=gear reltol=3e-5 klu
+.options method=gear reltol=1e-4 klu
 .control
 * all seventeen digits, because ngspice may place two time points within 1e-17 s of a breakpoint
 set numdgt=17

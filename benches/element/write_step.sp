@@ -25,7 +25,7 @@ xinv_enable enable_n en_src vddd 0 sg13g2_inv_2
 
 * trtol=1 as in the write bench, where ngspice sets it for the xspice bridges
 * klu, which only .noise cannot use, runs this transient faster than the default solver
-.options method=gear reltol=3e-5 trtol=1 klu
+.options method=gear reltol=1e-4 trtol=1 klu
 .control
 * all seventeen digits, because ngspice may place two time points within 1e-17 s of a breakpoint
 set numdgt=17

@@ -63,6 +63,10 @@ The compression bench holds each level for 0.2 ns instead of 0.3 ns, reads it ov
 
 The write, write_step and vce decks run with KLU, which the notes on ngspice here rule out only for .noise. On copies of one netlist at tt, with two runs at a time, the write bench took 79 s against 110 s with the default solver, with every printed figure the same to its last digit. The compression bench gained only 4% with KLU, and in the clean-clone run of commit 538d7ff its operating point at ss_hot failed with "timestep too small", so it keeps the default solver.
 
+## Tolerance
+
+The write and write_step benches then went from reltol 3e-5 to 1e-4 (see the note on the tone of the write bench), which roughly halved the write bench's accepted points again.
+
 ## Run times
 
 CPU time in seconds. The reference run's times are those of the datasheet. The compression bench, unchanged, took 1.8 to 2.2 times as long on the machine of these runs as in the reference run, the old write bench 1.9 to 2.5 times and the old vce bench 1.9 times, so the last rows scale each run by its own old bench where that was run here, and by the compression bench's ratio at that corner otherwise.

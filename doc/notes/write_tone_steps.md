@@ -31,6 +31,10 @@ Run at every corner, the state step of the free-step run at reltol 1e-4 differed
 
 With the core extracted and the chain retuned, the write_step bench read a step_check_deg of 1.028 degrees at ff_cold, above its 1 degree row. Its log and the write bench's log differ in one line: the write bench prints "Reducing trtol to 1 for xspice 'A' devices", because it holds the cosimulated logic and its bridges, while write_step drives the kit buffers from plain sources and kept ngspice's default trtol of 7. The free step that write_step checked was therefore coarser than the write bench's own. write_step now sets trtol=1, which is the write bench's step control, and reads 0.043 degrees at ff_cold (`signoff sim signoff/orastep.toml write_step --corner ff_cold`), with 86,000 accepted points against 45,000 before. Tightening reltol to 2e-5 at trtol 7 had read 0.78 degrees.
 
+## Tolerance with the short windows
+
+With the tone on only around the reads, the write and write_step benches went back from reltol 3e-5 to 1e-4, now with trtol=1 in both. On the circuit of commit f3d046c step_check_deg read 0.19, 0.09, 0.41, 0.48 and 0.31 degrees at tt, ss_cold, ss_hot, ff_hot and ff_cold, under the 1 degree row, against 0.10 to 0.20 degrees at 3e-5. The write bench's state steps moved by 0.2 degrees at most, and its run took 45 s at ss_hot and 89 s at ff_cold against 82 and 140 s (`signoff sim signoff/orastep.toml write write_step --samples 0` on copies of that commit).
+
 ## Windows around the reads
 
 With the tone on from 2 ns before each load to 3.5 ns after it, 99% of the write bench's 327,000 accepted points at tt lay inside the windows, about 10,000 a nanosecond, and the bench took 799 s of CPU (circuit of commit e4248ac). The tone is now on only around the twelve instants at which a figure reads the phase (84, 86, 88, 106, 108, 126, 128, 146, 148, 164, 166 and 168 ns), each for 0.28 ns: a 0.1 ns rise, 0.1 ns to the nominal read time, 0.05 ns that cover the clock's 25 ps crossing delay and the two carrier periods read, and a 0.03 ns fall. The windows come from measure/write.py, which the tone generator and the post script share.
