@@ -2,7 +2,7 @@
 
 orastep is an active phase-shifting unit element for the transmit side of a 110 GHz point-to-point radio, one element per antenna, in IHP SG13G2. It takes the distributed carrier from 50 ohm and drives the 100 ohm differential input of the antenna driver at 0, 90, 180 or 270 degrees. A small control block loads the phase word and an enable bit from a 50 MHz control bus. The element runs from 2.5 V and draws about 110 mW with enable high.
 
-Every figure in this document names the run that made it. The tables and plots come from the sign-off run that .ci/run made on a clean clone of commit 326de73 on 2026-12-20 (signoff 1.6c), called the reference run below.
+Every figure in this document names the run that made it. The tables and plots come from the sign-off run that .ci/run made on a clean clone of commit 5142f86 on 2026-12-20 (signoff 1.6c), called the reference run below. A few figures come from earlier runs, and each of those names its commit.
 
 ## Description
 
@@ -82,45 +82,50 @@ Printed by doc/characteristics.py (`make tables`) from the reference run, which 
 
 | Characteristic | Limit | Worst | Unit | Corner | Source | Status |
 |---|---|---|---|---|---|---|
-| RMS phase error over the four states at 110 GHz | at most 10 | 1.5042 | deg | tt | schematic, core extracted | met on the schematic |
-| RMS gain error over the four states at 110 GHz | at most 1.5 | 0.99846 | dB | ff_cold | schematic, core extracted | met on the schematic |
-| Gain from input to differential output at 110 GHz, lowest state | at least -2 | 1.7158 | dB | ss_hot | schematic, core extracted | met on the schematic |
-| Input S11 from 105 to 115 GHz, every state | at most -8 | -10.524 | dB | ss_hot | schematic, core extracted | met on the schematic |
-| Output phase 1 ns after the register loads a new word, from its new state | at most 10 | 2.273 | deg | ss_hot | schematic, core extracted, logic in Verilator | met on the schematic |
-| Rollett K from 1 to 200 GHz, every state, above 1 | at least 1 | 3690.8 |  | ff_cold | schematic, core extracted | met on the schematic |
+| RMS phase error over the four states at 110 GHz | at most 10 | 1.132 | deg | tt | schematic, core extracted | met on the schematic |
+| RMS gain error over the four states at 110 GHz | at most 1.5 | 1.0025 | dB | ff_cold | schematic, core extracted | met on the schematic |
+| Gain from input to differential output at 110 GHz, lowest state | at least -2 | 1.6703 | dB | ss_hot | schematic, core extracted | met on the schematic |
+| Input S11 from 105 to 115 GHz, every state | at most -8 | -10.523 | dB | ss_hot | schematic, core extracted | met on the schematic |
+| Output phase 1 ns after the register loads a new word, from its new state | at most 10 | 1.259 | deg | ss_hot | schematic, core extracted, logic in Verilator | met on the schematic |
+| Rollett K from 1 to 200 GHz, every state, above 1 | at least 1 | 3951.2 |  | ff_cold | schematic, core extracted | met on the schematic |
 | Rollett \|delta\| from 1 to 200 GHz, every state, below 1 | at most 1 | 0.81803 |  | ff_hot | schematic, core extracted | met on the schematic |
-| Supply power, enable high | at most 115 | 110.52 | mW | tt | schematic, core extracted | met on the schematic |
-| Largest HBT collector-emitter voltage at the high supply and 85 C, every state | at most 1.5 | 1.4425 | V | ff_hot temp=85 vdd=2.625 | schematic, core extracted | met on the schematic |
+| Supply power, enable high | at most 115 | 110.63 | mW | tt | schematic, core extracted | met on the schematic |
+| Largest HBT collector-emitter voltage at the high supply and 85 C, every state | at most 1.5 | 1.463 | V | ff_hot temp=85 vdd=2.625 | schematic, core extracted | met on the schematic |
 | States reached by whole-circuit writes, typical corner | at least 4 | 4 |  | tt | schematic, core extracted, logic in Verilator | met on the schematic |
 | States reached by whole-circuit writes | at least 4 | 4 |  | tt | schematic, core extracted, logic in Verilator | met on the schematic |
-| RMS phase error over the four states at 110 GHz, every sample of the mismatch run | at most 10 | 7.2342 | deg | tt sample 10 | schematic, core extracted | met on the schematic |
-| RMS gain error over the four states at 110 GHz, every sample of the mismatch run | at most 1.5 | 0.47492 | dB | tt sample 18 | schematic, core extracted | met on the schematic |
-| Model RMS phase error at 110 GHz against the transistors | at most 2 | 0.12723 | deg | ss_hot | model, against the schematic, core extracted | met on the schematic |
+| RMS phase error over the four states at 110 GHz, every sample of the mismatch run | at most 10 | 6.1892 | deg | tt sample 16 | schematic, core extracted | met on the schematic |
+| RMS gain error over the four states at 110 GHz, every sample of the mismatch run | at most 1.5 | 0.50102 | dB | tt sample 14 | schematic, core extracted | met on the schematic |
+| Model RMS phase error at 110 GHz against the transistors | at most 2 | 0.11471 | deg | ss_hot | model, against the schematic, core extracted | met on the schematic |
 | Failures of the self-checking logic bench | at most 0 | 0 |  | tt | RTL, Verilator | met |
 | Failures of the reset test, any unknown output included | at most 0 | 0 |  | tt | RTL, Icarus | met |
 | Worst setup slack of the routed logic, slow and fast corners | at least 0 | 13.738 | ns | tt | routed netlist, OpenROAD | met |
 | Worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.14305 | ns | tt | routed netlist, OpenROAD | met |
 | Routing violations of the logic | at most 0 | 0 |  | tt | routed netlist, OpenROAD | met |
-| Sigma of the RMS phase error over the mismatch run | at most 3 | 1.9026 | deg | tt, sigma of 20 samples | schematic, core extracted | met on the schematic (stretch) |
-| Noise figure at 110 GHz, from .noise | at most 15 | 13.37 | dB | tt | schematic, core extracted | met on the schematic (stretch) |
+| Sigma of the RMS phase error over the mismatch run | at most 3 | 1.7227 | deg | tt, sigma of 20 samples | schematic, core extracted | met on the schematic (stretch) |
+| Noise figure at 110 GHz, from .noise | at most 15 | 13.26 | dB | tt | schematic, core extracted | met on the schematic (stretch) |
 | Selector isolation of the unselected path, 105 to 115 GHz, both states | at least 29 | 33.302 | dB | ss_hot | schematic | met on the schematic |
-| Clock edge to switch driver output, whole-circuit write | at most 0.7 | 0.6982 | ns | ss_hot | schematic, core extracted, logic in Verilator | met on the schematic |
-| Output phase change across a write to another element's address | at most 1 | 0.03181 | deg | ss_hot | schematic, core extracted, logic in Verilator | met on the schematic |
-| State step and settling of the write bench's step control against a fixed 0.1 ps step | at most 1 | 0.1718 | deg | ss_hot | schematic, core extracted, logic in Verilator | met on the schematic |
-| Largest change of differential gain from 105 to 115 GHz, every state | at most 3 | 2.3087 | dB | ss_hot | schematic, core extracted | met on the schematic |
-| Largest gain from 1 to 200 GHz above the 110 GHz gain of the same state | at most 3 | 0.90325 | dB | ss_hot | schematic, core extracted | met on the schematic |
-| Input 1 dB compression point at 110 GHz | at least -15 | -28.63 | dBm | ff_cold | schematic, core extracted | missed on the schematic |
+| Clock edge to switch driver output, whole-circuit write | at most 0.7 | 0.6571 | ns | ss_cold | schematic, core extracted, logic in Verilator | met on the schematic |
+| Output phase change across a write to another element's address | at most 1 | 0.0397 | deg | ff_cold | schematic, core extracted, logic in Verilator | met on the schematic |
+| State step and settling of the write bench's step control against a fixed 0.1 ps step | at most 1 | 0.4775 | deg | ff_hot | schematic, core extracted, logic in Verilator | met on the schematic |
+| Largest change of differential gain from 105 to 115 GHz, every state | at most 3 | 2.5571 | dB | ff_cold | schematic, core extracted | met on the schematic |
+| Largest gain from 1 to 200 GHz above the 110 GHz gain of the same state | at most 3 | 0.90712 | dB | ss_hot | schematic, core extracted | met on the schematic |
+| Gain at 110 GHz, lowest state, with the reference current 15% low and 15% high | at least -2 | 0.14741 | dB | ss_hot iref_scale=0.85 | schematic, core extracted | met on the schematic |
+| RMS phase error at 110 GHz with the reference current 15% low and 15% high | at most 10 | 1.1942 | deg | ff_cold iref_scale=1.15 | schematic, core extracted | met on the schematic |
+| Voltage left between vcc and the iref pin for the reference source | at least 0.8 | 0.9798 | V | ss_hot | schematic, core extracted | met on the schematic |
+| Input 1 dB compression point at 110 GHz | at least -15 | -29.7 | dBm | ff_cold | schematic, core extracted | missed on the schematic |
 
 Source names what was simulated. "Schematic, core extracted" is the element with the differential buffer and the Gilbert cell extracted from their layouts (capacitance only), and every other block as its hand-written schematic with estimated wire loads. The Status column is signoff's own, and its "on the schematic" covers the netlists of the element's configuration, in which the two drawn cells are their extracted layouts. The logic and flow rows have no analog corner and are printed at tt. The mismatch rows run 20 fixed seeds at tt. Stretch rows are printed and gate nothing.
 
-The input 1 dB compression point is the one row not met. The gain at 110 GHz spreads by about 24 dB from ss_hot to ff_cold, because every gm stage follows the HBT's current gain at 110 GHz, and the output compresses near -4 dBm at every corner. The input point therefore reads -28.6 dBm at ff_cold and -10.9 dBm at ss_hot against the -15 dBm limit. Three recorded attempts (doc/notes/compression) reached -23.7 dBm at best, and the row stands in signoff/pending as out of reach.
+With enable low the element still draws a standby current in every stage, so that no stack's middle node floats up. The power bench's second transient gives 35.5 mW at tt, and 35.0 to 38.6 mW over the five corners, in the reference run (standby_mw, printed without a row).
+
+The input 1 dB compression point is the one row not met. The gain at 110 GHz spreads by about 24 dB from ss_hot to ff_cold, because every gm stage follows the HBT's current gain at 110 GHz, and the output compresses near -4 dBm at every corner. The input point therefore reads -29.7 dBm at ff_cold and -11.3 dBm at ss_hot against the -15 dBm limit. Three recorded attempts (doc/notes/compression, on the circuits of their own commits) reached -23.7 dBm at best, and the row stands in signoff/pending as out of reach.
 
 Note that the nominal -25 dBm carrier already compresses the element at the fast corners. The compression bench steps its tone through -27 and -24 dBm, and in the reference run read these gain drops from the -40 dBm gain, worse of states 0 and 3:
 
 | Carrier | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| -27 dBm | 0.16 dB | 0.06 dB | 0.02 dB | 0.38 dB | 1.43 dB |
-| -24 dBm | 0.33 dB | 0.12 dB | 0.04 dB | 0.80 dB | 3.00 dB |
+| -27 dBm | 0.20 dB | 0.06 dB | 0.02 dB | 0.51 dB | 1.99 dB |
+| -24 dBm | 0.41 dB | 0.13 dB | 0.05 dB | 1.06 dB | 3.87 dB |
 
 ## Typical characteristics
 
@@ -168,32 +173,32 @@ Agreement at 110 GHz, from the model bench of the reference run. The transistor 
 
 | Corner | RMS phase error, model (deg) | RMS phase error, transistors (deg) | Gap (deg) | RMS gain error, model (dB) | RMS gain error, transistors (dB) | Noise figure, model, worst state (dB) |
 |---|---|---|---|---|---|---|
-| tt | 1.60 | 1.50 | 0.09 | 0.13 | 0.13 | 13.33 |
-| ss_cold | 1.57 | 1.50 | 0.08 | 0.64 | 0.64 | 15.45 |
-| ss_hot | 1.01 | 0.88 | 0.13 | 0.68 | 0.68 | 17.21 |
-| ff_hot | 1.36 | 1.26 | 0.10 | 0.99 | 0.98 | 12.81 |
-| ff_cold | 1.51 | 1.44 | 0.07 | 1.00 | 1.00 | 12.02 |
+| tt | 1.15 | 1.13 | 0.02 | 0.12 | 0.12 | 13.23 |
+| ss_cold | 1.10 | 1.07 | 0.03 | 0.64 | 0.64 | 15.35 |
+| ss_hot | 0.57 | 0.45 | 0.11 | 0.68 | 0.69 | 17.10 |
+| ff_hot | 0.90 | 0.89 | 0.01 | 0.99 | 0.98 | 12.67 |
+| ff_cold | 1.08 | 1.12 | 0.04 | 1.01 | 1.00 | 11.94 |
 
-The gap stays within 0.13 degrees against the 2 degree limit at every corner, with the model 0.07 to 0.13 degrees above the transistors. Each block deck loads its block with its next stage only, and the remaining difference was not traced further. At tt the model's noise figure, 13.33 dB, is within 0.04 dB of the noise bench's 13.37 dB. Noise figure is specified at tt only.
+The gap stays within 0.11 degrees against the 2 degree limit at every corner. Each block deck loads its block with its next stage only, and the remaining difference was not traced further. At tt the model's noise figure, 13.23 dB, is within 0.03 dB of the noise bench's 13.26 dB. Noise figure is specified at tt only.
 
 Block figures at 110 GHz, from the same runs:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| Q path over I path, amplitude (dB) | -0.25 | 1.38 | 1.43 | -2.03 | -2.15 |
-| Q path over I path, phase (deg) | 91.99 | 91.91 | 91.35 | 91.44 | 91.43 |
-| Selector leak, state 0 (dB below the selected path) | -40.7 | -38.5 | -39.2 | -43.0 | -42.6 |
-| Selector leak, state 1 (dB below the selected path) | -40.6 | -38.5 | -37.5 | -42.6 | -42.6 |
-| Balun amplitude imbalance (dB) | 0.96 | 0.92 | 0.91 | 1.00 | 0.99 |
-| Balun phase imbalance (deg) | 1.04 | 1.19 | 1.29 | 0.96 | 0.93 |
-| Differential buffer gain (dB) | 6.21 | 5.18 | 3.17 | 6.59 | 8.57 |
-| Gilbert cell, straight (dB) | 2.58 | 0.82 | -1.27 | 3.45 | 5.03 |
-| Gilbert cell, crossed (dB) | 2.63 | 0.86 | -0.95 | 3.52 | 5.07 |
-| Gilbert polarity error (deg) | 1.04 | 0.98 | 0.70 | 1.11 | 1.13 |
+| Q path over I path, amplitude (dB) | -0.25 | 1.40 | 1.44 | -2.07 | -2.21 |
+| Q path over I path, phase (deg) | 92.29 | 92.06 | 91.42 | 91.74 | 91.78 |
+| Selector leak, state 0 (dB below the selected path) | -40.7 | -38.5 | -39.3 | -43.0 | -42.6 |
+| Selector leak, state 1 (dB below the selected path) | -40.6 | -38.5 | -37.5 | -42.5 | -42.6 |
+| Balun amplitude imbalance (dB) | 0.91 | 0.88 | 0.87 | 0.95 | 0.94 |
+| Balun phase imbalance (deg) | 0.98 | 1.12 | 1.21 | 0.90 | 0.88 |
+| Differential buffer gain (dB) | 6.00 | 5.00 | 3.03 | 6.36 | 8.32 |
+| Gilbert cell, straight (dB) | 2.14 | 0.24 | -1.92 | 3.16 | 4.80 |
+| Gilbert cell, crossed (dB) | 2.15 | 0.26 | -1.62 | 3.18 | 4.80 |
+| Gilbert polarity error (deg) | -0.08 | -0.08 | -0.33 | -0.08 | -0.09 |
 
-The RC-CR split holds within 2 degrees of quadrature at every corner, while its amplitude ratio moves by 3.6 dB with RC, which is most of the RMS gain error at the fast corners. The balun and the differential buffer are shared by every state, so they drop out of the phase error. State 1 carries the error of the quadrature split and of the two selector paths, state 2 the Gilbert cell's polarity error, and state 3 both.
+The RC-CR split holds within 2.3 degrees of quadrature at every corner, while its amplitude ratio moves by 3.6 dB with RC, which is most of the RMS gain error at the fast corners. The balun and the differential buffer are shared by every state, so they drop out of the phase error. State 1 carries the error of the quadrature split and of the two selector paths, state 2 the Gilbert cell's polarity error, and state 3 both.
 
-The planted RC-arm fault (below) moves the model with the transistors. Run with the model bench at tt on a patched copy, the model read an RMS gain error of 7.65 dB (0.13 dB without the fault), an RMS phase error of 3.77 deg (1.60) and a noise figure of 28.6 dB (13.3), against 7.66 dB and 3.59 deg from the same copy's transistors.
+The planted RC-arm fault (below) moves the model with the transistors. Run with the model bench at tt on a patched copy of commit 326de73, the model read an RMS gain error of 7.65 dB (0.13 dB without the fault), an RMS phase error of 3.77 deg (1.60) and a noise figure of 28.6 dB (13.3), against 7.66 dB and 3.59 deg from the same copy's transistors.
 
 ## Control logic
 
@@ -213,8 +218,10 @@ The differential buffer and the Gilbert cell are drawn in KLayout from the kit's
 
 | Cell | Size (um) | Devices | Arrangement | Wiring capacitance (fF) |
 |---|---|---|---|---|
-| diff_buffer | 47.9 x 64.1 | 4 npn13G2, 3 rsil, 2 rppd, 1 cap_cmim | input and cascode pairs mirrored about the axis, tail resistor on it | 84.2 |
-| gilbert | 109.1 x 98.7 | 9 npn13G2, 8 rsil, 6 rppd, 7 cap_cmim | quad common-centroid on a 2 x 2 grid, input and sink pairs mirrored, equal output and switch lines | 253.9 |
+| diff_buffer | 47.9 x 66.6 | 4 npn13G2, 3 rsil, 2 rppd, 1 cap_cmim | input and cascode pairs mirrored about the axis, tail resistor on it, outputs on the top edge | 102.2 |
+| gilbert | 94.9 x 80.3 | 9 npn13G2, 8 rsil, 6 rppd, 7 cap_cmim | inputs on the bottom edge at the buffer's output pitch, quad common-centroid on a 2 x 2 grid between the coupling capacitors, input and sink pairs mirrored | 316.1 |
+
+The Gilbert cell stands on the differential buffer with 0.22 um between the two cells, so the interstage route is 1.22 um a side, and element.spice gives it 0.12 fF at the project's rate of 0.1 fF per um. Every RF strap of both cells (emitter and tail leads, quad emitter nodes, sink collectors, base leads, collector and output lines) is drawn so that its resistance, from the kit's typical sheet and via resistances, is under a tenth of the resistance in series with it. The largest ratio is 0.067 in the buffer (its outputs) and 0.071 in the Gilbert cell (a quad collector's lead to the out bar). The drawing scripts write both reports next to the GDS, and tests/test_layout.py holds element.spice and every strap to them. Extraction stays capacitance only.
 
 In the reference run both configurations read SIGNOFF PASS, with 0 DRC errors and an LVS match.
 
@@ -222,36 +229,38 @@ In the reference run both configurations read SIGNOFF PASS, with 0 DRC errors an
 
 ## Simulation time
 
-The time of every run of the reference run, in seconds, as printed by doc/run_times.py (`make tables`). A run's time is taken from its folder, from the first file that the sign-off writes there to the last file written in it, so it holds the simulation and its post script. Each ngspice run is single-threaded, so this wall time stands for the run's CPU time where the run had a core to itself. The whole .ci/run took 15 min 47 s and used 90 min of CPU on 8 cores, 5.7 cores on average, so the figures are close to CPU time but can hold some waiting for a core. In the element's sign-off the spec check took 870 s and the faults 15 s.
+The time of every run of the reference run, in seconds, as printed by doc/run_times.py (`make tables`). A run's time is taken from its folder, from the first file that the sign-off writes there to the last file written in it, so it holds the simulation and its post script. Each ngspice run is single-threaded, so this wall time stands for the run's CPU time where the run had a core to itself. The whole .ci/run took 8 min 4 s and used 47.5 min of CPU (user time) on 8 cores. The element's benches took 2,557 s (42.6 min) in all, and the element's sign-off spent 391 s on the spec check and 23 s on the faults.
 
 | Bench | tt | ss_cold | ss_hot | ff_hot | ff_cold | Mismatch sample (median) |
 |---|---|---|---|---|---|---|
-| compression | 67 | 67 | 78 | 86 | 76 |  |
-| flow | 52 |  |  |  |  |  |
-| logic | 11 |  |  |  |  |  |
-| model | 6.9 | 3.4 | 19 | 19 | 3.5 |  |
-| noise | 0.9 |  |  |  |  |  |
-| power | 0.9 |  |  |  |  |  |
-| quad_selector | 0.3 | 0.2 | 0.3 | 0.4 | 0.2 |  |
+| compression | 80 | 83 | 120 | 110 | 87 |  |
+| flow | 106 |  |  |  |  |  |
+| logic | 25 |  |  |  |  |  |
+| model | 6.8 | 8.0 | 146 | 152 | 8.1 |  |
+| noise | 1.1 |  |  |  |  |  |
+| power | 4.1 | 4.1 | 12 | 14 | 4.8 |  |
+| quad_selector | 0.4 | 0.4 | 0.6 | 0.6 | 0.4 |  |
 | reset | 0.1 |  |  |  |  |  |
-| sparams | 1.4 | 1.3 | 3.3 | 2.3 | 1.4 | 1.2 (20 runs) |
-| vce | 365 | 281 | 273 | 579 | 585 |  |
-| write | 317 | 289 | 351 | 376 | 516 |  |
-| write_step | 154 | 142 | 170 | 177 | 249 |  |
+| sparams | 2.3 | 2.1 | 16 | 12 | 2.2 | 2.4 (20 runs) |
+| vce | 120 | 123 | 121 | 129 | 130 |  |
+| write | 81 | 77 | 62 | 69 | 116 |  |
+| write_step | 104 | 108 | 103 | 107 | 99 |  |
 
-The write, vce and compression benches are long transients at 110 GHz and set the time of CI. The mismatch run takes 20 samples of the sparams bench at tt. logic, reset and flow run once.
+The write, write_step, vce and compression benches are long transients at 110 GHz. They carry the tone only where a figure reads it, and the first three run with KLU (see the note on bench run time). In this run vce took 120 to 130 s a corner and compression 120 s at ss_hot, over the 2 minutes a corner that the element's CPU budget allows each of them, and the element's benches together took 42.6 CPU-minutes against a budget of 30. The same benches took 273 to 585 s a corner in the run of commit 326de73 on a faster machine, where the unchanged compression bench ran in about half the time it takes on the machine of this run. The mismatch run takes 20 samples of the sparams bench at tt. logic, reset and flow run once.
+
+The hot corners take longer in every bench, because their operating points need true gmin stepping (see the note on the operating point from a cold start).
 
 The model bench measures its own CPU time for each part. Against the element's own 11-point S-parameter run in the same bench, which gives the same phase and gain figures from the transistors, the model costs:
 
 | Corner | Block decks (s) | Model evaluation (s) | Element's four states (s) |
 |---|---|---|---|
-| tt | 5.88 | 0.12 | 0.55 |
-| ss_cold | 2.73 | 0.11 | 0.32 |
-| ss_hot | 17.4 | 0.20 | 1.36 |
-| ff_hot | 16.9 | 0.19 | 1.64 |
-| ff_cold | 2.63 | 0.11 | 0.32 |
+| tt | 5.25 | 0.30 | 0.686 |
+| ss_cold | 6.68 | 0.22 | 0.512 |
+| ss_hot | 130 | 0.29 | 13.8 |
+| ff_hot | 136 | 0.33 | 12.5 |
+| ff_cold | 6.33 | 0.33 | 0.793 |
 
-The block decks cost 8 to 13 times the element's run. They are four decks, each with its own operating point, several AC runs and a .noise run at each of eleven frequencies in every block state, against one operating point and four S-parameter sweeps for the element. Once the block figures exist, the model gives every state, frequency and noise figure in about 0.1 s. The hot corners take longer in every deck.
+The block decks are four decks, each with its own operating point, several AC runs and a .noise run at each of eleven frequencies in every block state, and each analysis solves its own operating point. Once the block figures exist, the model gives every state, frequency and noise figure in about 0.3 s.
 
 ## Planted faults
 
