@@ -184,7 +184,8 @@ its bench in ``signoff/orastep.toml``; one that comes with later work says so.
        buffer's outputs, so the interstage route is 1.22 um a side. element.spice gives it
        0.12 fF a side, and the loads outside the cells were retuned for the redrawn core.
      - ``tests/test_layout.py`` holds the interstage load of element.spice to the ports that
-       the drawing scripts report; ``sparams`` at every corner with both cells extracted.
+       the drawing scripts report; ``sparams`` at every corner with both cells extracted (lowest-state
+       gain 1.67 dB at ss_hot, tilt 2.56 dB at worst, in the CI run of commit 5142f86).
    * - C2
      - The Gilbert cell's tail straps, Metal3 at 0.5 um, were about 6.9 ohm a side in series
        with its 4 ohm emitter resistors, which capacitance-only extraction cannot see.
@@ -205,7 +206,8 @@ its bench in ``signoff/orastep.toml``; one that comes with later work says so.
        stays within 1.7% of its former value at every corner.
      - The project's rows ``iref_headroom`` (the pin 0.8 V or more below vcc, every corner),
        ``gain_min_iref`` and ``phase_rms_iref`` (the specification's limits at 0.85 and 1.15
-       times the reference current, every corner).
+       times the reference current, every corner). In the CI run of commit 5142f86 the pin
+       left 0.98 V at worst (ss_hot) and the gain at ss_hot with 15% less current was 0.15 dB.
    * - C4
      - On a slower machine of the same kind the write and vce benches ran past their
        20-minute time-outs, and CI used 236 CPU-minutes against 90 in the reference run.
@@ -213,4 +215,9 @@ its bench in ``signoff/orastep.toml``; one that comes with later work says so.
      - The write, write_step and vce benches carry the tone only where a figure reads the
        phase or the peak, the compression bench holds each level 0.2 ns with a 0.125 ps step,
        and the four run with KLU. Their time-outs are ten times the times measured here or more.
-     - The run-time table of the datasheet, from the clean-clone CI run, and CI itself.
+     - The run-time table of the datasheet, from the clean-clone CI run of commit 5142f86:
+       CI took 8 min 4 s on 8 cores, write and write_step 62 to 116 s a corner, vce 120 to
+       130 s and compression 80 to 120 s, 42.6 CPU-minutes for the element's benches. vce and
+       compression at ss_hot are still at or over 2 minutes, and the CPU total over 30 minutes,
+       on a machine on which the unchanged compression bench ran about twice as long as in
+       the reference run; both stay open.
