@@ -19,7 +19,7 @@ State k gives an insertion phase k x 90 degrees ahead of state 0. Bit 0 of the p
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/orastep.toml` as .ci/run ran it on a clean clone of commit 5142f86 on 2026-12-20 (signoff 1.6c), with an empty HOME and a read-only copy of the shared lock beside it. The whole .ci/run took 8 min 4 s on 8 cores. Its last line was SIGNOFF OPEN: the one row that failed, input compression, is on the pending list as out of reach. Every figure of the element comes from the schematic with the differential buffer and the Gilbert cell extracted from their layouts (capacitance only) and estimated wire loads elsewhere. The model row compares the model with the same netlist, and the logic rows come from the RTL and the routed control block. The rows after the stretch rows are the project's own, taken from the design reviews. The datasheet, doc/datasheet.md, gives the same run with its sources, curves, model, logic and simulation times.
+The table is spec/table.md of `signoff run signoff/orastep.toml` as .ci/run ran it on a clean clone of commit 5142f86 on 2026-12-20 (signoff 1.6c), with an empty HOME and a read-only copy of the locked limits beside it. The whole .ci/run took 8 min 4 s on 8 cores. Its last line was SIGNOFF OPEN: the one row that failed, input compression, is on the pending list as out of reach. Every figure of the element comes from the schematic with the differential buffer and the Gilbert cell extracted from their layouts (capacitance only) and estimated wire loads elsewhere. The model row compares the model with the same netlist, and the logic rows come from the RTL and the routed control block. The rows after the stretch rows are the project's own, taken from the design reviews. The datasheet, doc/datasheet.md, gives the same run with its sources, curves, model, logic and simulation times.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
