@@ -3,8 +3,8 @@ import sys
 
 import klayout.db as db
 
-from layout.kit import (INTERSTAGE_X, THERMAL_VOLTAGE, StrapBook, microns, new_layout, pcell, print_straps,
-                        rppd_ohms, rsil_ohms, schematic_devices, write_png, write_reports)
+from layout.kit import (INTERSTAGE_X, THERMAL_VOLTAGE, StrapBook, new_layout, pcell, print_straps,
+                        resistor_ohms, schematic_devices, write_png, write_reports)
 
 SCHEMATIC = "cells/diff_buffer.spice"
 CELL = "diff_buffer"
@@ -90,8 +90,7 @@ def read_devices(path):
 
 def ohms(kit_device):
     kit_name, params = kit_device
-    size = microns(params["w"]), microns(params["l"])
-    return rsil_ohms(*size) if kit_name == "rsil" else rppd_ohms(*size)
+    return resistor_ohms(kit_name, params["w"], params["l"])
 
 
 class Drawing:

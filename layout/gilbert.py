@@ -52,7 +52,7 @@ OUT_LAYER = {"out_p": "Metal3", "out_n": "Metal4"}
 
 
 def snap(value):
-    return round(value / GRID) * GRID
+    return kit.snap(value, GRID)
 
 
 def local_shapes(layout, cell, layer, datatype=0):
@@ -173,9 +173,8 @@ def kit_cells(layout, devices):
 
 
 def resistance(devices, name):
-    nets, model, params = devices[name]
-    size = kit.microns(params["w"]), kit.microns(params["l"])
-    return kit.rsil_ohms(*size) if model == "rsil" else kit.rppd_ohms(*size)
+    _, model, params = devices[name]
+    return kit.resistor_ohms(model, params["w"], params["l"])
 
 
 def draw(devices):

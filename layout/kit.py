@@ -107,6 +107,12 @@ def rppd_ohms(w, l):
     return 260.0 * l / (w + 0.006) + 2 * 35.0 / w
 
 
+def resistor_ohms(model, w, l):
+    """Typical resistance of an unbent rsil or rppd from its schematic size, such as '4u'."""
+    size = microns(w), microns(l)
+    return rsil_ohms(*size) if model == "rsil" else rppd_ohms(*size)
+
+
 def microns(value):
     """A schematic size such as '4u' or '4e-6' in um."""
     text = str(value).strip().lower()

@@ -3,10 +3,11 @@ import math
 import numpy as np
 
 from measure import MeasureError
+from measure.element import STATE_STEP_DEG
+from measure.element import STATES as ELEMENT_STATES
 from measure.sparams import wrap_degrees
 
-STATES = 4
-STATE_STEP_DEG = 90.0
+STATES = len(ELEMENT_STATES)
 BOLTZMANN = 1.380649e-23
 SOURCE_OHMS = 50.0
 

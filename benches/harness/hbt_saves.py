@@ -22,7 +22,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--saves", required=True, help="include file with the .save lines")
     parser.add_argument("--script", required=True, help="ngspice script that prints vce_max_v")
-    parser.add_argument("netlists", nargs="+", help="the include that instantiates the element, then every cell file")
+    parser.add_argument("netlists", nargs="+", help="the deck that instantiates the element, then every cell file")
     args = parser.parse_args()
 
     try:
