@@ -48,11 +48,15 @@ $(BUILD)/vce/saves.inc: benches/harness/hbt_saves.py benches/element/vce.sp cell
 	$(PYTHON) benches/harness/hbt_saves.py --saves $@ --script $(BUILD)/vce/vce_max.ngs benches/element/vce.sp cells/*.spice
 
 # drawn core, from the kit's pcells
-layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
+layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds) $(BUILD)/layout/leads.json
 
 $(BUILD)/layout/%.gds: layout/%.py layout/kit.py measure/netlist.py cells/%.spice
 	mkdir -p $(BUILD)/layout
 	PYTHONPATH=. $(PYTHON_EXE) layout/$*.py $@
+
+# load inductors and their leads beside the stacked cells, from the port reports
+$(BUILD)/layout/leads.json: layout/placement.py measure/netlist.py cells/element.spice $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
+	$(PYTHON) layout/placement.py $(BUILD)/layout
 
 # pictures of the drawn cells for the documents, committed
 pictures: layout
