@@ -2,27 +2,38 @@
 
 * master and beta helper
 * the master is one emitter of the differential buffer's pair with eight times its shared
-* tail resistor and four times its own emitter resistor, so bline is that pair's bias. the
-* other stages take taps of a chain below it. iref enters the master's collector directly,
-* and the helper's base sits one diode above it, so the pin stays near bline and leaves the
-* reference source about 1 V of vcc
-xq_master iref bline_base master_e gnd npn13G2 Nx=1 ; iref plus the shift diode's feed
-xr_master master_e gnd gnd rsil w=1.25u l=36.3u ; 207 ohm, 3 % under the pair's scaled drops, for the feed's 25 uA and the master's lower vce
+* tail resistor and four times its own emitter resistor, so bline is that pair's bias. iref
+* enters the master's collector directly, and the helper's base sits a shifted vbe above it,
+* so the pin stays near bline and leaves the reference source about 1.1 V of vcc
+xq_master iref bline_base master_e gnd npn13G2 Nx=1 ; iref plus the shift's feed
+xr_master master_e gnd gnd rsil w=1.25u l=38.4u ; 218 ohm, makes up the 14 mV that the supply compensation takes off bline_base
 xr_master_base bline bline_base gnd rppd w=1u l=3.5u ; base-current match of the diff pair
-xq_helper helper_c helper_base bline gnd npn13G2 Nx=1
-xq_helper_drop vcc vcc helper_c gnd npn13G2 Nx=8 ; one vbe off the helper's collector keeps its vce under 1.3 V
-xq_shift helper_base helper_base iref gnd npn13G2 Nx=1 ; its vbe cancels the helper's
-xr_shift vcc helper_base gnd rppd w=1u l=75u ; 19.3 kohm, 25 uA at tt and 12 uA at ss_cold, which carries the helper's base current to 1.25 times iref
-xc_shift helper_base iref cap_cmim w=10u l=10u ; 0.15 pF, bypasses the diode so the loop stays damped
+xq_helper helper_c helper_base bline gnd npn13G2 Nx=8 ; low density, so its base sits 50 mV lower and the feed keeps more of vcc
+xr_helper_c vcc helper_c gnd rsil w=2u l=70u ; 245 ohm, 0.3 V at the enabled 1.2 mA, out of saturation down to 2.30 V
 xc_bline bline gnd cap_cmim w=20u l=20u
 
+* level shift and its feed
+* a vbe multiplier of 1.15 in place of a diode, so the shift device keeps its vce above 0.7 V
+* at 85 C as well; the feed is kept small because it joins iref in the master and follows vcc
+xq_shift helper_base shift_b iref gnd npn13G2 Nx=1
+xr_shift_top helper_base shift_b gnd rppd w=0.5u l=80u ; 42 kohm
+xr_shift_bot shift_b iref gnd rppd w=0.5u l=520u ; 270 kohm
+xr_shift vcc helper_base gnd rppd w=1u l=130u ; 34 kohm
+xc_shift helper_base iref cap_cmim w=10u l=10u ; 0.15 pF, bypasses the shift so the loop stays damped
+
+* supply compensation
+* the stages' self-heating falls with vcc, and this pulls bline down a little as vcc rises, so
+* the stage currents hold within a few percent from 2.625 V down to 2.30 V on the die
+xr_comp vcc bline_base gnd rppd w=0.5u l=188u ; 98 kohm
+
 * tap chain
-* a copy of the master draws iref down a resistor string, so each tap sits a fixed drop
-* below bline that tracks the emitter resistors
+* a diode-connected copy of the master takes iref down a resistor string from bline, so each
+* tap sits a fixed drop below bline that tracks the emitter resistors, and the chain device
+* keeps a full vbe across it
 xr_tap_gilbert bline tap_gilbert gnd rsil w=2u l=21.7u ; 80 ohm, gilbert sinks run 0.15 V
 xr_tap_front tap_gilbert tap_front gnd rsil w=2u l=29.9u ; 107 ohm, buffers run 22 mV
-xq_chain tap_front bline_base chain_e gnd npn13G2 Nx=1
-xr_chain chain_e gnd gnd rsil w=1.25u l=37.6u ; 214 ohm, the master's value before the feed, since the chain carries iref alone
+xq_chain tap_front tap_front chain_e gnd npn13G2 Nx=1 ; a unit of the ce buffers
+xr_chain chain_e gnd gnd rsil w=4u l=14.6u ; 25 ohm, four times the buffers' emitter resistor
 xc_tap_gilbert tap_gilbert gnd cap_cmim w=10u l=10u
 xc_tap_front tap_front gnd cap_cmim w=10u l=10u
 
@@ -34,6 +45,13 @@ xq_share iref bline_base share_e gnd npn13G2 Nx=8 ; takes most of iref while dis
 xr_share share_e share_sw gnd rsil w=10u l=22u ; 16 ohm, keeps the standby fraction with the feed added
 xq_share_sw share_sw share_b gnd gnd npn13G2 Nx=4
 xr_share_b enable_n share_b gnd rppd w=1u l=250u ; 65 kohm, a few microamps, so the switch only just saturates
+
+* disabled, bline falls about 0.3 V and the helper's current to a sixth, which would leave
+* 1.8 V across it at 2.625 V. a second switch holds the helper's current near 2 mA so that
+* its collector resistor keeps dropping the difference
+xr_hold bline hold_c gnd rsil w=1u l=42u ; 300 ohm
+xq_hold hold_c hold_b gnd gnd npn13G2 Nx=2
+xr_hold_b enable_n hold_b gnd rppd w=1u l=80u ; 21 kohm, about 15 uA at the logic high
 
 * stage outputs
 xr_front tap_front vb_front gnd rppd w=2u l=1.4u ; 200 ohm
