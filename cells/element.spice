@@ -1,5 +1,5 @@
 .subckt element rf_in out_p out_n sel_q invert enable_n iref vcc vddd gnd
-+ l_diff=17.5p l_gilbert=211.6p
++ l_diff=15.5p l_gilbert=211.6p
 xgrid vcc vddd vcc_front vcc_core vcc_out gnd element_grid
 xbias iref enable_n sel_q invert vcc vddd vb_front vb_balun vb_gilbert vcas sel_p sel_n sw_p sw_n gnd
 + element_bias
@@ -91,14 +91,14 @@ xr_ret ret_feed balun_ret gnd rsil w=10u l=42u ; 30 ohm at 4.5 mA
 xc_ret balun_ret gnd cap_cmim w=26u l=26u
 .ends balun_network
 
-.subckt diff_stage in_p in_n out_p out_n vcas vcc_core gnd l_diff=17.5p
+.subckt diff_stage in_p in_n out_p out_n vcas vcc_core gnd l_diff=15.5p
 c_wire_bal_p in_p gnd 4f
 c_wire_bal_n in_n gnd 4f
 xdiff in_p in_n out_p out_n vcas vcc_core gnd diff_buffer
 c_wire_diff_p out_p gnd 0.12f ; drawn route, 1.22 um
 c_wire_diff_n out_n gnd 0.12f
 
-* loads beside the cells, 33 pH each with their leads
+* loads beside the cells, 31 pH each with their leads
 * each lead's capacitance is put on the cell's output, the worse end for bandwidth
 xl_diff_p vcc_core load_p inductor l={l_diff}
 xl_diff_n vcc_core load_n inductor l={l_diff}

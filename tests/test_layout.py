@@ -122,7 +122,7 @@ def test_element_interstage_load_matches_the_drawn_route():
 # load inductors and their leads against the drawn positions
 
 # load inductance of each kind as tuned, inductor and lead together
-TUNED_HENRY = {"diff": 33e-12, "gilbert": 235e-12}
+TUNED_HENRY = {"diff": 31e-12, "gilbert": 235e-12}
 STAGES = {"diff": ("diff_stage", "l_diff"), "gilbert": ("gilbert_stage", "l_gilbert")}
 
 
