@@ -1,12 +1,12 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all cosim tone vce layout pictures test tt signoff clean crossed logic reset flow plots tables
+.PHONY: all cosim tone vce bias_sag layout pictures test tt signoff clean crossed logic reset flow plots tables
 
 PYTHON_EXE ?= python3
 LAYOUT_CELLS := diff_buffer gilbert
 
-all: cosim tone vce layout
+all: cosim tone vce bias_sag layout
 
 # logic for d_cosim
 # vlnggen names its library after the first source ending in .v, so the sources are linked under that name
@@ -46,6 +46,13 @@ $(BUILD)/vce/tone.inc: $(TONE_SOURCES)
 $(BUILD)/vce/saves.inc: benches/harness/hbt_saves.py benches/element/vce.sp cells/*.spice measure/netlist.py measure/vce.py
 	mkdir -p $(BUILD)/vce
 	$(PYTHON) benches/harness/hbt_saves.py --saves $@ --script $(BUILD)/vce/vce_max.ngs benches/element/vce.sp cells/*.spice
+
+# the bias cell's device list for the bias_sag bench
+bias_sag: $(BUILD)/bias_sag/saves.inc
+
+$(BUILD)/bias_sag/saves.inc: benches/harness/bias_hbts.py benches/element/bias_sag.sp cells/*.spice measure/netlist.py
+	mkdir -p $(BUILD)/bias_sag
+	$(PYTHON) benches/harness/bias_hbts.py --saves $@ --script $(BUILD)/bias_sag/bias_hbts.ngs benches/element/bias_sag.sp cells/*.spice
 
 # drawn core, from the kit's pcells
 layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds) $(BUILD)/layout/leads.json

@@ -10,7 +10,12 @@ xr_master master_e gnd gnd rsil w=1.25u l=38.4u ; 218 ohm, makes up the 14 mV th
 xr_master_base bline bline_base gnd rppd w=1u l=3.5u ; base-current match of the diff pair
 xq_helper helper_c helper_base bline gnd npn13G2 Nx=8 ; low density, so its base sits 50 mV lower and the feed keeps more of vcc
 xr_helper_c vcc helper_c gnd rsil w=2u l=70u ; 245 ohm, 0.3 V at the enabled 1.2 mA, out of saturation down to 2.30 V
+
+* bline moves faster than the helper can follow when enable changes, so the helper's current
+* dips for about half a nanosecond and the resistor's drop with it. the capacitor holds the
+* collector through the dip, which otherwise put 1.68 V across the helper at 2.625 V and 85 C
 xc_bline bline gnd cap_cmim w=20u l=20u
+xc_helper_c helper_c gnd cap_cmim w=50u l=50u ; 3.75 pF, 1 ns with the collector resistor
 
 * level shift and its feed
 * a vbe multiplier of 1.15 in place of a diode, so the shift device keeps its vce above 0.7 V
@@ -60,8 +65,10 @@ xr_gilbert tap_gilbert vb_gilbert gnd rppd w=2u l=1.4u
 xr_switch tap_front vb_switch gnd rppd w=1u l=7.4u ; 2 kohm
 
 * cascode level
-* a divider that enable does not switch, 0.83 vcc like the switch drivers' idle level
-xr_cas_top vcc vcas gnd rppd w=1u l=7.5u ; 2 kohm
+* a divider that enable does not switch. 0.85 vcc gives the differential buffer's cascode and
+* input device about equal peaks at 2.625 V and 85 C over 0.85 to 1.15 times iref, the cascode
+* with the rated tone and the input device disabled
+xr_cas_top vcc vcas gnd rppd w=1u l=6.5u ; 1.74 kohm
 xr_cas_bot vcas gnd gnd rppd w=1u l=37.8u ; 9.8 kohm
 xc_cas vcas gnd cap_cmim w=10u l=10u
 

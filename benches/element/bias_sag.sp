@@ -1,9 +1,10 @@
 orastep bias under a sagging supply, state 0, enabled
 
-* harness
+* harness; the bias cell's devices are listed from the cells by make
 .include $ROOT/benches/harness/supplies.inc
 .include $ROOT/benches/harness/static_control.inc
 .include $ROOT/benches/harness/driver_load.inc
+.include $ROOT/build/bias_sag/saves.inc
 
 * design under test
 .include $ROOT/cells/element.spice
@@ -24,15 +25,6 @@ rload_n load_n 0 50
 .save v(xdut.xdiff_stage.xdiff.tail) v(xdut.xgilbert_stage.xgilbert.tail_e)
 .save v(xdut.xgilbert_stage.xgilbert.sink_a) v(xdut.xgilbert_stage.xgilbert.sink_b)
 .save v(xdut.xbias.xdriver_sel.tail_e) v(xdut.xbias.xdriver_invert.tail_e)
-.save v(xdut.xbias.xref.bline) v(xdut.xbias.xref.bline_base) v(xdut.xbias.xref.master_e)
-.save v(xdut.xbias.xref.helper_c) v(xdut.xbias.xref.helper_base) v(xdut.xbias.xref.shift_b)
-.save v(xdut.xbias.xref.tap_front) v(xdut.xbias.xref.chain_e) v(xdut.xbias.xref.share_e)
-.save v(xdut.xbias.xref.share_sw) v(xdut.xbias.xref.share_b) v(xdut.xbias.xref.hold_c)
-.save v(xdut.xbias.xref.hold_b)
-.save @q.xdut.xbias.xref.xq_master.qnpn13g2[ic] @q.xdut.xbias.xref.xq_helper.qnpn13g2[ic]
-.save @q.xdut.xbias.xref.xq_shift.qnpn13g2[ic] @q.xdut.xbias.xref.xq_chain.qnpn13g2[ic]
-.save @q.xdut.xbias.xref.xq_share.qnpn13g2[ic] @q.xdut.xbias.xref.xq_share_sw.qnpn13g2[ic]
-.save @q.xdut.xbias.xref.xq_hold.qnpn13g2[ic]
 
 * 40 ns for the bias and self-heating to settle, each run read over its last 2 ns
 .options method=gear reltol=1e-4
@@ -47,34 +39,7 @@ set run = nominal
 source $ROOT/benches/element/bias_sag_read.ngs
 
 * bias devices, collector-emitter voltage and collector current
-let vce_master = v(iref) - v(xdut.xbias.xref.master_e)
-let vce_helper = v(xdut.xbias.xref.helper_c) - v(xdut.xbias.xref.bline)
-let vce_shift = v(xdut.xbias.xref.helper_base) - v(iref)
-let vce_chain = v(xdut.xbias.xref.tap_front) - v(xdut.xbias.xref.chain_e)
-let vce_share = v(iref) - v(xdut.xbias.xref.share_e)
-let vce_share_sw = v(xdut.xbias.xref.share_sw)
-let vce_hold = v(xdut.xbias.xref.hold_c)
-meas tran vce_xq_master avg vce_master from=38n to=40n
-meas tran vce_xq_helper avg vce_helper from=38n to=40n
-meas tran vce_xq_shift avg vce_shift from=38n to=40n
-meas tran vce_xq_chain avg vce_chain from=38n to=40n
-meas tran vce_xq_share avg vce_share from=38n to=40n
-meas tran vce_xq_share_sw avg vce_share_sw from=38n to=40n
-meas tran vce_xq_hold avg vce_hold from=38n to=40n
-meas tran ic_xq_master avg @q.xdut.xbias.xref.xq_master.qnpn13g2[ic] from=38n to=40n
-meas tran ic_xq_helper avg @q.xdut.xbias.xref.xq_helper.qnpn13g2[ic] from=38n to=40n
-meas tran ic_xq_shift avg @q.xdut.xbias.xref.xq_shift.qnpn13g2[ic] from=38n to=40n
-meas tran ic_xq_chain avg @q.xdut.xbias.xref.xq_chain.qnpn13g2[ic] from=38n to=40n
-meas tran ic_xq_share avg @q.xdut.xbias.xref.xq_share.qnpn13g2[ic] from=38n to=40n
-meas tran ic_xq_share_sw avg @q.xdut.xbias.xref.xq_share_sw.qnpn13g2[ic] from=38n to=40n
-meas tran ic_xq_hold avg @q.xdut.xbias.xref.xq_hold.qnpn13g2[ic] from=38n to=40n
-echo "bias_hbt xq_master vce = $&vce_xq_master ic = $&ic_xq_master"
-echo "bias_hbt xq_helper vce = $&vce_xq_helper ic = $&ic_xq_helper"
-echo "bias_hbt xq_shift vce = $&vce_xq_shift ic = $&ic_xq_shift"
-echo "bias_hbt xq_chain vce = $&vce_xq_chain ic = $&ic_xq_chain"
-echo "bias_hbt xq_share vce = $&vce_xq_share ic = $&ic_xq_share"
-echo "bias_hbt xq_share_sw vce = $&vce_xq_share_sw ic = $&ic_xq_share_sw"
-echo "bias_hbt xq_hold vce = $&vce_xq_hold ic = $&ic_xq_hold"
+source $ROOT/build/bias_sag/bias_hbts.ngs
 
 * supply lowered to 2.30 V on the die, reference 15 % high
 * the source is set from the first run's current through the bond, then trimmed once
