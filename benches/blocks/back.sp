@@ -16,7 +16,7 @@ xrt vcc out gnd rppd w=2u l={on > 0.5 ? 2.69u : 3.23u}
 xrb out gnd gnd rppd w=2u l={on > 0.5 ? 10.22u : 6.52u}
 .ends level
 
-.subckt back_chain drive=1 cm=0 invert=0 lbuf=35.5p lgil=235p
+.subckt back_chain drive=1 cm=0 invert=0 lbuf=31p lgil=235p
 * supply and decoupling
 vsup sup 0 dc {vdd}
 lbond sup bond 0.5n

@@ -72,8 +72,8 @@ lfeed vcc p_ret 1u
 xbal p_in p_ret s_p s_n s_ct balun
 xcret p_ret 0 cap_cmim w=36u l=36u
 xbuf s_p s_n buf_p buf_n vcas vcc 0 diff_buffer
-xlb_p vcc buf_p inductor l=35.5p
-xlb_n vcc buf_n inductor l=35.5p
+xlb_p vcc buf_p inductor l=31p
+xlb_n vcc buf_n inductor l=31p
 xgil buf_p buf_n out_p out_n sw_p sw_n vb vcc 0 gilbert
 xload out_p out_n vcc driver_load
 .ends balun_in
@@ -85,8 +85,8 @@ lfeed_p s_ct in_p 1u
 lfeed_n s_ct in_n 1u
 xprobe in_p in_n probe dm={dm}
 xbuf in_p in_n buf_p buf_n vcas vcc 0 diff_buffer
-xlb_p vcc buf_p inductor l=35.5p
-xlb_n vcc buf_n inductor l=35.5p
+xlb_p vcc buf_p inductor l=31p
+xlb_n vcc buf_n inductor l=31p
 xgil buf_p buf_n out_p out_n sw_p sw_n vb vcc 0 gilbert
 xload out_p out_n vcc driver_load
 .ends buffer_in
@@ -118,8 +118,8 @@ xr vcc vcas sw_p sw_n sel_on sel_off s_ct vb rails invert={invert}
 xsel p_in vcc sel_on sel_off selector
 xbal p_in vcc s_p s_n s_ct balun
 xbuf s_p s_n buf_p buf_n vcas vcc 0 diff_buffer
-xlb_p vcc buf_p inductor l=35.5p
-xlb_n vcc buf_n inductor l=35.5p
+xlb_p vcc buf_p inductor l=31p
+xlb_n vcc buf_n inductor l=31p
 xgil buf_p buf_n out_p out_n sw_p sw_n vb vcc 0 gilbert
 lfeed_p vcc out_p 1u
 lfeed_n vcc out_n 1u

@@ -1,5 +1,7 @@
 # Bias disable and saturated switches
 
+This note records the design as it stood at commit db4332e. Sizes and figures given here may have changed since; the netlists in cells/ are current.
+
 ## Cause
 
 The first bias block disabled the element with an npn that pulled the iref node to ground when enable was low. The stealer sat in hard saturation with the whole reference current, the operating point at tt needed dynamic gmin stepping after "The temperature limiting function received NaN", and the write bench stopped at its first time point with "Timestep too small" on that device.

@@ -1,5 +1,7 @@
 # Retuning for the redrawn core
 
+This note records the design as it stood at commit db4332e. Sizes and figures given here may have changed since; the netlists in cells/ are current.
+
 ## Cause
 
 The redrawn differential buffer and Gilbert cell (see the notes on interstage placement and strap resistance) carry wide via fields, which add 18 fF and 62 fF of wiring capacitance. Most of it sits on supply and ground, but the Gilbert cell's quad emitter nodes rose from 13 to 20 fF and its input collectors from 7 to 14 fF. With the 1.2 um interstage in element.spice and the loads outside the cells unchanged (commit f440c80), the sparams bench on the extracted cells read a lowest-state gain of 1.21 dB at ss_hot against 1.72 dB before, a tilt of 2.82 dB at ss_hot against the 3 dB row, and 1.30 dB of peaking.

@@ -1,6 +1,6 @@
 # Load inductor leads
 
-The kit has no inductor model, so the loads of the differential buffer (xl_diff_p, xl_diff_n) and of the Gilbert cell (xl_gilbert_p, xl_gilbert_n) are lumped inductors in cells/element.spice, outside the drawn cells. Each is placed as a square TopMetal2 spiral beside the stacked cells and joined to its cell's output by a lead, and element.spice models every lead in series with its inductor. The inductors were shortened by the lead's inductance, so that inductor and lead together keep the tuned 33 pH and 235 pH.
+The kit has no inductor model, so the loads of the differential buffer (xl_diff_p, xl_diff_n) and of the Gilbert cell (xl_gilbert_p, xl_gilbert_n) are lumped inductors in cells/element.spice, outside the drawn cells. Each is placed as a square TopMetal2 spiral beside the stacked cells and joined to its cell's output by a lead, and element.spice models every lead in series with its inductor. The inductors were shortened by the lead's inductance, so that inductor and lead together keep the tuned 235 pH of the Gilbert cell's loads. The differential buffer's load was then retuned from 33 to 31 pH in all, inductor and lead together (see Retune below).
 
 ## Placement
 
@@ -10,8 +10,8 @@ Positions are in the buffer's own coordinates, with the Gilbert cell at an offse
 
 | Load | Port | Turns | Outer side (um) | Footprint, left, bottom to right, top (um) | Lead (um) |
 |---|---|---|---|---|---|
-| diff_p | diff_buffer out_p at (-21.5, 66.14) | 1 | 17.58 | -70.03, 57.35 to -52.45, 74.93 | 30.95 |
-| diff_n | diff_buffer out_n at (21.5, 66.14) | 1 | 17.58 | 52.45, 57.35 to 70.03, 74.93 | 30.95 |
+| diff_p | diff_buffer out_p at (-21.5, 66.14) | 1 | 16.62 | -69.07, 57.83 to -52.45, 74.45 | 30.95 |
+| diff_n | diff_buffer out_n at (21.5, 66.14) | 1 | 16.62 | 52.45, 57.83 to 69.07, 74.45 | 30.95 |
 | gilbert_p | gilbert out_p at (-5.75, 116.48) | 2 | 47.24 | -99.69, 92.86 to -52.45, 140.10 | 46.70 |
 | gilbert_n | gilbert out_n at (5.75, 116.48) | 2 | 47.24 | 52.45, 92.86 to 99.69, 140.10 | 46.70 |
 
@@ -29,6 +29,7 @@ Here n is the number of turns, d_avg the mean of the outer and inner sides, and 
 |---|---|---|
 | 33 pH | 1 | 24.36 |
 | 17.5 pH | 1 | 17.58 |
+| 15.5 pH | 1 | 16.62 |
 | 235 pH | 2 | 49.83 |
 | 211.6 pH | 2 | 47.24 |
 
@@ -38,10 +39,10 @@ Each lead is modelled at the element's wire rates of 0.5 pH and 0.1 fF per um, a
 
 | Load | Inductor before | Lead | Lead inductance | Lead capacitance | Inductor after | Total |
 |---|---|---|---|---|---|---|
-| l_diff | 33 pH | 30.95 um | 15.5 pH | 3.1 fF | 17.5 pH | 33.0 pH |
+| l_diff | 33 pH | 30.95 um | 15.5 pH | 3.1 fF | 15.5 pH | 31.0 pH |
 | l_gilbert | 235 pH | 46.7 um | 23.4 pH | 4.7 fF | 211.6 pH | 235.0 pH |
 
-The inner sides of the footprints are set by the cells' outlines, so the leads keep their length as the footprints shrink and the retune settled in one pass. The element's defaults and those of diff_stage and gilbert_stage carry the new values. tests/test_layout.py holds l_lead_* and c_lead_* in element.spice within 10% of the drawn leads and each inductor and its lead within 1 pH of the tuned total, and checks the sizing and the placement on made-up reports.
+The inner sides of the footprints are set by the cells' outlines, so the leads keep their length as the footprints shrink and the retune settled in one pass. The element's defaults and those of diff_stage and gilbert_stage carry the new values. tests/test_layout.py holds l_lead_* and c_lead_* in element.spice within 10% of the drawn leads and each inductor and its lead within 1 pH of the tuned total (31 pH and 235 pH), and checks the sizing and the placement on made-up reports.
 
 ## S-parameters
 
@@ -56,6 +57,22 @@ The figures below come from `signoff sim signoff/orastep.toml sparams --corner C
 | phase_rms_deg | at most 10 | 1.13 | 1.13 | 0.45 | 0.45 | 1.12 | 1.13 |
 
 The lead is modelled without loss, while the inductor model carries a Q of 15, so the loads lose less and the gain rises by 0.6 to 0.9 dB. The tilt at ss_hot rose by 0.41 dB to 2.86 dB, within its 3 dB row, so the total of l_diff stays at 33 pH. A run at ss_hot with every lead given the inductor model's Q of 15 read a gain of 1.68 dB and a tilt of 2.78 dB, so most of the rise in tilt comes from the leads' capacitance. With the reference current 15% high the tilt at ss_hot is 3.11 dB against 2.71 dB before, which no row covers.
+
+## Retune
+
+With the leads in place at 33 pH in all, the tilt at ss_cold and ss_hot read 2.88 dB against the 3 dB row, and 3.10 and 3.14 dB with the reference current 15% high (commit 8c960a7, `signoff sim signoff/orastep.toml sparams --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --samples 0`). With the inductor at 15.5 pH, 31 pH with its lead (the circuit of commit e46b71d), the same run read the largest tilt 2.77 dB (ff_cold), 2.45 dB at ss_hot and 2.73 dB at ss_hot with the reference current 15% high, with the lowest-state gain at ss_hot at 2.24 dB. The 31 pH total was kept. On commit 086cda5 (vcas at 0.85 vcc) the sparams bench reads the largest tilt 2.80 dB (ff_cold), peaking 0.81 dB and gain_min 2.39 dB at ss_hot.
+
+## Load inductance 10% either side
+
+Copies of commit 086cda5 with the buffer's inductor at 12.4 and 18.6 pH (27.9 and 34.1 pH with the lead), `signoff sim signoff/orastep.toml vce --corner ff_hot --samples 0`, which runs nominal, 0.85 and 1.15 times iref. Every operating point converged with KLU.
+
+| Total load | vce at nominal iref | at 0.85 times | at 1.15 times |
+|---|---|---|---|
+| 27.9 pH | 1.4532 V | 1.4662 V | 1.4467 V |
+| 31 pH (as built, same commit) | 1.4532 V | 1.4662 V | 1.4706 V |
+| 34.1 pH | 1.4532 V | 1.4663 V | 1.4876 V |
+
+The nominal and low-reference peaks are set in the reset and disabled cases, which the load does not move. With the reference 15% high the differential buffer's cascode sets the peak, and it rises with the load.
 
 ## Not checked
 

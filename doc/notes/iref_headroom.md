@@ -1,5 +1,7 @@
 # Reference input headroom
 
+This note records the design as it stood at commit db4332e. Sizes and figures given here may have changed since; the netlists in cells/ are current.
+
 The reference current enters the bias master's collector directly. The beta helper that drives bline takes its base from helper_base, which is fed from vcc through a 19.3 kohm rppd and sits one diode drop above the iref pin through a diode-connected npn13G2 (xq_shift) from helper_base down to the pin. The helper's VBE cancels the diode's, so the pin sits 0.11 to 0.21 V above bline when enabled and leaves a source tied to vcc about 1 V.
 
 ## Cause
