@@ -25,6 +25,10 @@ A second supply effect sets the stage currents at the fast corners, where the bi
 
 The figures were found with operating points on the power bench's netlist of each corner (ngspice with `op`, the bias cell swapped in), then confirmed by the benches below. The stage currents at the nominal supply moved by -0.8 to +2.4 % against the previous cell (largest at ss_hot), which the sparams bench covers.
 
+## Enable edges
+
+The first vce run of the repaired cell (commit 8c960a7, ff_hot) read 1.63 to 1.68 V on the helper, outside every case's window, 0.55 ns after the enable write at 65 ns. The hold switch released before the share switch, so for about 0.3 ns bline still sat at its disabled level with no hold current. The helper's current fell to a few hundred microamps and its collector rose towards vcc. A hold switch that shares the share switch's base node released together with it, but then bline's fall on the disable edge cut the helper off for a moment instead (1.51 V at ff_hot). A 3.75 pF cap_cmim from the helper's collector to gnd holds the collector for the half nanosecond that the helper's current dips. With it, the largest VCE of a bias device in the enable transient below is 1.37 V at ff_hot, and the vce bench reads 1.4532 V at ff_hot, set by the element's own stages.
+
 ## Results
 
 `signoff sim signoff/orastep.toml bias_sag --corner tt,ss_cold,ss_hot,ff_hot,ff_cold --samples 0` on commit 086cda5:
