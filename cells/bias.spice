@@ -56,7 +56,7 @@ xr_share_b enable_n share_b gnd rppd w=1u l=250u ; 65 kohm, a few microamps, so 
 * its collector resistor keeps dropping the difference
 xr_hold bline hold_c gnd rsil w=1u l=42u ; 300 ohm
 xq_hold hold_c hold_b gnd gnd npn13G2 Nx=2
-xr_hold_b enable_n hold_b gnd rppd w=1u l=80u ; 21 kohm, about 15 uA at the logic high
+xr_hold_b enable_n hold_b gnd rppd w=1u l=150u ; 39 kohm, about 10 uA at the logic high, so the switch only just saturates as the share switch does
 
 * stage outputs
 xr_front tap_front vb_front gnd rppd w=2u l=1.4u ; 200 ohm
