@@ -27,7 +27,7 @@ The figures were found with operating points on the power bench's netlist of eac
 
 ## Enable edges
 
-The first vce run of the repaired cell (commit 8c960a7, ff_hot) read 1.63 to 1.68 V on the helper, outside every case's window, 0.55 ns after the enable write at 65 ns. The hold switch released before the share switch, so for about 0.3 ns bline still sat at its disabled level with no hold current. The helper's current fell to a few hundred microamps and its collector rose towards vcc. A hold switch that shares the share switch's base node released together with it, but then bline's fall on the disable edge cut the helper off for a moment instead (1.51 V at ff_hot). A 3.75 pF cap_cmim from the helper's collector to gnd holds the collector for the half nanosecond that the helper's current dips. With it, the largest VCE of a bias device in the enable transient below is 1.37 V at ff_hot, and the vce bench reads 1.4532 V at ff_hot, set by the element's own stages.
+The first vce run of the repaired cell (commit 8c960a7, ff_hot) read 1.63 to 1.68 V on the helper, outside every case's window, 0.55 ns after the enable write at 65 ns. The hold switch released before the share switch, so for about 0.3 ns bline still sat at its disabled level with no hold current. The helper's current fell to a few hundred microamps and its collector rose towards vcc. A hold switch that shares the share switch's base node released together with it, but then bline's fall on the disable edge cut the helper off for a moment instead (1.51 V at ff_hot). A 3.75 pF cap_cmim from the helper's collector to gnd holds the collector for the half nanosecond that the helper's current dips. With it, the largest VCE of a bias device in the enable transient below is 1.36 V at ff_hot, and the vce bench reads 1.4532 V at ff_hot, set by the element's own stages.
 
 ## Saturated hold switch
 
@@ -47,7 +47,7 @@ With 21 kohm to its base the hold switch took about 26 uA at ff_cold for its 3 m
 
 The limits are 5 % or less, 0.8 V or more and 0.7 V or more. With 1.15 times iref at ss_hot the largest stage shift, from operating points, is 2.6 % at 2.25 V on the die, 3.3 % at 2.20 V, 4.3 % at 2.15 V and 6.2 % at 2.10 V, so the cell holds about 170 mV under the 2.30 V of the row. The previous cell collapsed at 2.29 V.
 
-In the disabled state the helper's largest DC VCE is 1.27 V at 2.625 V and 85 C (ff_hot, operating point). With the element switched on and off at 2.625 V and 85 C (a transient with enable_n stepped at 10, 30 and 50 ns, at 0.85 and 1.15 times iref) the largest VCE of any bias device is 1.37 V at ff_hot and 1.41 V at ff_cold, the helper at the disable edge.
+In the disabled state the helper's largest DC VCE is 1.28 V at 2.625 V and 85 C (ff_hot, operating point). With the element switched on and off at 2.625 V and 85 C (a transient with enable_n stepped at 10, 30 and 50 ns, at 0.85 and 1.15 times iref) the largest VCE of any bias device is 1.36 V at ff_hot and 1.40 V at ff_cold, the helper at the disable edge (bias cell of commit 3915eaf with the 39 kohm hold drive).
 
 ## Reference current range
 
