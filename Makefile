@@ -47,12 +47,12 @@ $(BUILD)/vce/saves.inc: benches/harness/hbt_saves.py benches/element/vce.sp cell
 	mkdir -p $(BUILD)/vce
 	$(PYTHON) benches/harness/hbt_saves.py --saves $@ --script $(BUILD)/vce/vce_max.ngs benches/element/vce.sp cells/*.spice
 
-# the bias cell's device list for the bias_sag bench
+# the bias_sag bench's columns, with the bias cell's devices listed from the cells
 bias_sag: $(BUILD)/bias_sag/saves.inc
 
-$(BUILD)/bias_sag/saves.inc: benches/harness/bias_hbts.py benches/element/bias_sag.sp cells/*.spice measure/netlist.py
+$(BUILD)/bias_sag/saves.inc: benches/harness/bias_columns.py benches/element/bias_sag.sp cells/*.spice measure/netlist.py measure/bias.py
 	mkdir -p $(BUILD)/bias_sag
-	$(PYTHON) benches/harness/bias_hbts.py --saves $@ --script $(BUILD)/bias_sag/bias_hbts.ngs benches/element/bias_sag.sp cells/*.spice
+	$(PYTHON) benches/harness/bias_columns.py --saves $@ --script $(BUILD)/bias_sag/write.ngs benches/element/bias_sag.sp cells/*.spice
 
 # drawn core, from the kit's pcells
 layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds) $(BUILD)/layout/leads.json

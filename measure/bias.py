@@ -1,14 +1,31 @@
-import math
 import re
 
+import numpy as np
+
 from measure import MeasureError
+from measure.files import read_real_wrdata
 from measure.netlist import leaf_instances
 from measure.worst import pick_worst
 
-# stage currents that the bias_sag bench reads, each as the voltage across its own resistor
-STAGES = ("ce_i", "ce_q", "sel_i", "sel_q", "diff_tail", "gilbert_tail", "gilbert_sink_a",
-          "gilbert_sink_b", "switch_sel", "switch_invert")
-RUNS = ("nominal", "sag")
+# stage currents that the bias_sag bench reads, each as the voltage across its own resistor:
+# the node above it and the node below it (None for ground)
+STAGE_NODES = {
+    "ce_i": ("xdut.xsteer.xbuffer_i.e", None),
+    "ce_q": ("xdut.xsteer.xbuffer_q.e", None),
+    "sel_i": ("xdut.xbalun_net.ret_feed", "xdut.xbalun_net.balun_ret"),
+    "sel_q": ("xdut.vcc_front", "xdut.xsteer.dump"),
+    "diff_tail": ("xdut.xdiff_stage.xdiff.tail", None),
+    "gilbert_tail": ("xdut.xgilbert_stage.xgilbert.tail_e", None),
+    "gilbert_sink_a": ("xdut.xgilbert_stage.xgilbert.sink_a", None),
+    "gilbert_sink_b": ("xdut.xgilbert_stage.xgilbert.sink_b", None),
+    "switch_sel": ("xdut.xbias.xdriver_sel.tail_e", None),
+    "switch_invert": ("xdut.xbias.xdriver_invert.tail_e", None),
+}
+STAGES = tuple(STAGE_NODES)
+BIAS_PATH = ".xbias.xref."
+
+# every figure is the mean over the last 2 ns of its 40 ns run
+WINDOW_S = (38e-9, 40e-9)
 
 # a bias device that carries less than this is off (leakage is picoamps, the shift's feed ten microamps)
 CONDUCTING_A = 1e-6
@@ -16,44 +33,60 @@ CONDUCTING_A = 1e-6
 # the die supply of the sag run, and how far the bench may leave it
 SAG_VCC_V = 2.30
 SAG_VCC_TOLERANCE_V = 0.002
-
-NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
-STAGE_LINE = re.compile(rf"^stage (\w+) (\w+) = (\S+)\s*$", re.MULTILINE)
-HBT_LINE = re.compile(rf"^bias_hbt (\w+) vce = (\S+) ic = (\S+)\s*$", re.MULTILINE)
+SAG_IREF_SCALE = 1.15
 
 
-def _number(text, what):
-    if not re.fullmatch(NUMBER, text):
-        raise MeasureError(f"{what} is {text!r}, not a number")
-    value = float(text)
-    if not math.isfinite(value):
-        raise MeasureError(f"{what} is not finite")
-    return value
+def _voltage(net):
+    return "0" if net == "0" else f"v({net})"
 
 
-def _single(log, name):
-    found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
-    if len(found) != 1:
-        raise MeasureError(f"run.log has {len(found)} {name} lines, expected 1")
-    return _number(found[0], name)
+def bias_devices(netlist):
+    """(name, collector vector, emitter vector, current vector) of every npn13G2 in the bias cell."""
+    devices = []
+    for path, _, pins in leaf_instances(netlist, ["npn13g2"]):
+        if BIAS_PATH in path:
+            devices.append((path.rsplit(".", 1)[-1], _voltage(pins[0]), _voltage(pins[2]),
+                            f"@q.{path}.qnpn13g2[ic]"))
+    if not devices:
+        raise MeasureError("the netlist has no npn13G2 in the bias cell")
+    return devices
 
 
-def stage_readings(log):
-    """Voltage across each stage's resistor in each run, as {run: {stage: volts}}."""
-    readings = {run: {} for run in RUNS}
-    for run, stage, value in STAGE_LINE.findall(log):
-        if run not in readings:
-            raise MeasureError(f"run.log names a run {run!r}")
-        if stage not in STAGES:
-            raise MeasureError(f"run.log names a stage {stage!r}")
-        if stage in readings[run]:
-            raise MeasureError(f"run.log gives the {run} {stage} twice")
-        readings[run][stage] = _number(value, f"the {run} {stage}")
-    for run in RUNS:
-        missing = [stage for stage in STAGES if stage not in readings[run]]
-        if missing:
-            raise MeasureError(f"run.log has no {run} reading of {', '.join(missing)}")
-    return readings
+def columns(netlist):
+    """The vectors that the bench writes after each run, in order: supply, pin, stages, bias devices."""
+    vectors = ["v(vcc)", "v(iref)"]
+    for plus, minus in STAGE_NODES.values():
+        vectors += [f"v({plus})"] + ([f"v({minus})"] if minus else [])
+    for _, collector, emitter, current in bias_devices(netlist):
+        vectors += [vector for vector in (collector, emitter) if vector != "0"] + [current]
+    unique = []
+    for vector in vectors:
+        if vector not in unique:
+            unique.append(vector)
+    return unique
+
+
+def window_means(path, vectors, window=WINDOW_S):
+    """Time-weighted mean of each vector of a wrdata file over the window, by vector."""
+    time, values = read_real_wrdata(path, len(vectors))
+    start, stop = window
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError(f"{path}: the run covers {time[0]:.3g} to {time[-1]:.3g} s, not {start:.3g} to {stop:.3g} s")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    means = {}
+    for vector, trace in zip(vectors, values):
+        samples = np.interp(grid, time, trace)
+        means[vector] = float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(grid)) / (stop - start))
+    return means
+
+
+def stage_voltages(means):
+    """Voltage across each stage's resistor from the window means."""
+    result = {}
+    for stage, (plus, minus) in STAGE_NODES.items():
+        result[stage] = means[f"v({plus})"] - (means[f"v({minus})"] if minus else 0.0)
+    return result
 
 
 def stage_shifts(nominal, sag, scale):
@@ -75,57 +108,49 @@ def stage_shifts(nominal, sag, scale):
 
 def largest_shift(shifts):
     """Magnitude of the largest stage shift and the stage that sets it."""
-    value, stage = pick_worst({stage: abs(shift) for stage, shift in shifts.items()}, "max")
-    return value, stage
+    return pick_worst({stage: abs(shift) for stage, shift in shifts.items()}, "max")
 
 
-def bias_devices(netlist):
-    """ngspice paths of every npn13G2 in the element's bias cell."""
-    devices = [path for path, _, _ in leaf_instances(netlist, ["npn13g2"]) if ".xbias.xref." in path]
-    if not devices:
-        raise MeasureError("the netlist has no npn13G2 in the bias cell")
-    return devices
-
-
-def hbt_readings(log):
-    """Collector-emitter voltage and collector current of each bias device, by instance name."""
-    readings = {}
-    for name, vce, current in HBT_LINE.findall(log):
-        if name in readings:
-            raise MeasureError(f"run.log gives bias device {name} twice")
-        readings[name] = (_number(vce, f"the vce of {name}"), _number(current, f"the collector current of {name}"))
-    return readings
-
-
-def smallest_conducting_vce(devices, readings):
-    """Smallest collector-emitter voltage of a bias device that conducts, and that device.
-
-    Every device of the bias cell must have a reading, so a device added to the cell and not to
-    the bench fails here.
-    """
-    names = [path.rsplit(".", 1)[-1] for path in devices]
-    missing = [name for name in names if name not in readings]
-    if missing:
-        raise MeasureError(f"the bench reads no vce of {', '.join(missing)}")
-    unknown = [name for name in readings if name not in names]
-    if unknown:
-        raise MeasureError(f"the bench reads {', '.join(unknown)}, which the bias cell does not have")
-    conducting = {name: readings[name][0] for name in names if readings[name][1] > CONDUCTING_A}
+def smallest_conducting_vce(devices, means):
+    """Smallest collector-emitter voltage of a bias device that conducts, and that device."""
+    conducting = {}
+    for name, collector, emitter, current in devices:
+        vce = means.get(collector, 0.0) - means.get(emitter, 0.0)
+        if means[current] > CONDUCTING_A:
+            conducting[name] = vce
     if not conducting:
         raise MeasureError("no bias device conducts")
     return pick_worst(conducting, "min")
 
 
-def sag_figures(netlist, log):
+def check_columns(log, vectors, runs=2):
+    """The bench echoes the vectors that it writes after each run; they must be the ones that the netlist gives."""
+    found = re.findall(r"^bias_sag_columns\s*=\s*(.*)$", log, re.MULTILINE)
+    if len(found) != runs:
+        raise MeasureError(f"run.log has {len(found)} bias_sag_columns lines, expected {runs}")
+    for line in found:
+        written = line.split()
+        if written == vectors:
+            continue
+        missing = [vector for vector in vectors if vector not in written]
+        extra = [vector for vector in written if vector not in vectors]
+        raise MeasureError(f"the bench writes other vectors than the netlist needs (missing {missing}, extra {extra})")
+
+
+def sag_figures(netlist, log, nominal_path, sag_path):
     """Figures of one bias_sag run: stage_shift_max_pct, iref_headroom_sag_v, bias_vce_min_v and what sets them."""
-    die = _single(log, "vcc_die_sag_v")
+    vectors = columns(netlist)
+    check_columns(log, vectors)
+    nominal = window_means(nominal_path, vectors)
+    sag = window_means(sag_path, vectors)
+
+    die = sag["v(vcc)"]
     if abs(die - SAG_VCC_V) > SAG_VCC_TOLERANCE_V:
         raise MeasureError(f"the sag run held the die at {die:.4f} V, not {SAG_VCC_V} V")
-    scale = _single(log, "iref_scale_sag")
-    headroom = _single(log, "iref_headroom_sag_v")
-    readings = stage_readings(log)
-    shifts = stage_shifts(readings["nominal"], readings["sag"], scale)
+
+    shifts = stage_shifts(stage_voltages(nominal), stage_voltages(sag), SAG_IREF_SCALE)
     shift, stage = largest_shift(shifts)
-    vce, device = smallest_conducting_vce(bias_devices(netlist), hbt_readings(log))
+    vce, device = smallest_conducting_vce(bias_devices(netlist), nominal)
     return {"stage_shift_max_pct": shift, "stage_shift_stage": stage, "shifts": shifts,
-            "iref_headroom_sag_v": headroom, "bias_vce_min_v": vce, "bias_vce_device": device}
+            "vcc_die_sag_v": die, "iref_headroom_sag_v": die - sag["v(iref)"],
+            "bias_vce_min_v": vce, "bias_vce_device": device}
