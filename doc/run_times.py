@@ -27,28 +27,66 @@ def run_seconds(folder):
     return max(path.stat().st_mtime for path in files) - min(starts)
 
 
+def split_run_name(name):
+    """(corner, parameters, sample) of a run folder's name, such as ss_hot_iref_scale_0.85_temp_85_vdd_2.625.
+
+    A row's own supply and temperature (temp_85_vdd_2.625) are left out of the parameters, so such a
+    run stands with its corner, while any other parameter (iref_scale=0.85) names a row of its own.
+    """
+    name, _, sample = name.partition("_sample_")
+    corner = max((corner for corner in CORNERS if name == corner or name.startswith(corner + "_")),
+                 key=len, default=None)
+    if corner is None:
+        raise RunTimeError(f"{name}: no corner of {', '.join(CORNERS)}")
+    words = name[len(corner):].strip("_").split("_")
+    parameters = []
+    index = 0
+    while index < len(words) and words[0]:
+        value = index
+        while value < len(words) and not words[value][:1].isdigit():
+            value += 1
+        if value >= len(words):
+            raise RunTimeError(f"{name}: parameter {'_'.join(words[index:])} has no value")
+        key = "_".join(words[index:value])
+        if key not in ("temp", "vdd"):
+            parameters.append(f"{key}={words[value]}")
+        index = value + 1
+    return corner, " ".join(parameters), sample
+
+
 def bench_times(spec):
-    """Bench -> {corner: seconds}, with the mismatch samples of a corner as a list."""
+    """Bench -> {corner: seconds}, with the mismatch samples of a corner as a list.
+
+    Runs at other parameters than the corner's own, such as the reference current 15% low,
+    stand under a bench name that carries them (vce iref_scale=0.85).
+    """
     if not spec.is_dir():
         raise RunTimeError(f"{spec}: no such folder")
     times = {}
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
-        found = {}
-        for run in sorted(path for path in bench.iterdir() if path.is_dir()):
-            # a row with an operating point of its own runs as CORNER_temp_85_vdd_2.625
-            corner, _, sample = run.name.partition("_sample_")
-            corner = corner.split("_temp_")[0].split("_vdd_")[0]
+        runs = sorted(path for path in bench.iterdir() if path.is_dir())
+        if not runs:
+            raise RunTimeError(f"{bench}: no runs")
+        for run in runs:
+            corner, parameters, sample = split_run_name(run.name)
+            found = times.setdefault(f"{bench.name} {parameters}".strip(), {})
             seconds = run_seconds(run)
             if sample:
                 found.setdefault(f"{corner} samples", []).append(seconds)
             else:
                 found[corner] = seconds
-        if not found:
-            raise RunTimeError(f"{bench}: no runs")
-        times[bench.name] = found
     if not times:
         raise RunTimeError(f"{spec}: no benches")
     return times
+
+
+def total_seconds(times):
+    """Sum of every run's time, mismatch samples included."""
+    total = 0.0
+    for found in times.values():
+        for value in found.values():
+            total += sum(value) if isinstance(value, list) else value
+    return total
 
 
 def seconds(value):
@@ -73,7 +111,9 @@ def main():
     parser.add_argument("run", type=Path, help="output folder of signoff run, such as build/signoff/orastep")
     args = parser.parse_args()
     try:
-        print(table(bench_times(args.run / "spec")))
+        times = bench_times(args.run / "spec")
+        print(table(times))
+        print(f"\nEvery run together: {total_seconds(times):.0f} s")
     except (RunTimeError, OSError) as error:
         print(f"run_times: {error}", file=sys.stderr)
         sys.exit(1)

@@ -45,3 +45,24 @@ def test_run_without_a_deck_fails(tmp_path):
     (folder / "post.log").write_text("x\n")
     with pytest.raises(run_times.RunTimeError, match="none of"):
         run_times.bench_times(tmp_path / "spec")
+
+
+def test_runs_at_other_parameters_stand_on_rows_of_their_own(tmp_path):
+    spec_folder = tmp_path / "spec"
+    make_run(spec_folder / "vce" / "ss_cold_temp_85_vdd_2.625", 0.0, 50.0)
+    make_run(spec_folder / "vce" / "ss_cold_iref_scale_0.85_temp_85_vdd_2.625", 0.0, 40.0)
+    make_run(spec_folder / "vce" / "ss_cold_iref_scale_1.15_temp_85_vdd_2.625", 0.0, 60.0)
+    make_run(spec_folder / "sparams" / "tt_iref_scale_1.15", 0.0, 2.0)
+    times = run_times.bench_times(spec_folder)
+    assert times["vce"] == {"ss_cold": pytest.approx(50.0)}
+    assert times["vce iref_scale=0.85"] == {"ss_cold": pytest.approx(40.0)}
+    assert times["vce iref_scale=1.15"] == {"ss_cold": pytest.approx(60.0)}
+    assert times["sparams iref_scale=1.15"] == {"tt": pytest.approx(2.0)}
+    assert run_times.total_seconds(times) == pytest.approx(152.0)
+    assert "| vce iref_scale=0.85 |  | 40 |" in run_times.table(times)
+
+
+def test_run_name_without_a_corner_fails(tmp_path):
+    make_run(tmp_path / "spec" / "vce" / "slow_temp_85", 0.0, 1.0)
+    with pytest.raises(run_times.RunTimeError, match="no corner"):
+        run_times.bench_times(tmp_path / "spec")
