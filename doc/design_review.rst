@@ -5,8 +5,9 @@ The plan of the element was reviewed before any circuit was drawn, by reading an
 calculation only. Every failing case below was worked through the plan, and the plan was changed
 to carry each fix before design started. No limit of the specification was eased. Two further
 cases came from a second reading of the plan (S1, S2), five from a review of the first
-element as built on the schematic (E1 to E5), and four from a review of the drawn core and of
-CI's run time (C1 to C4). They are entered at the end of the table.
+element as built on the schematic (E1 to E5), four from a review of the drawn core and of
+CI's run time (C1 to C4), and three from a review of the repaired core (C5 to C7). They are
+entered at the end of the table.
 
 The last column names the test or run that covers each case. A run that exists now is named by
 its bench in ``signoff/orastep.toml``; one that comes with later work says so.
@@ -221,3 +222,42 @@ its bench in ``signoff/orastep.toml``; one that comes with later work says so.
        compression at ss_hot are still at or over 2 minutes, and the CPU total over 30 minutes,
        on a machine on which the unchanged compression bench ran about twice as long as in
        the reference run; both stay open.
+   * - C5
+     - The beta helper of the bias cell sat in saturation, its collector one diode below vcc
+       (VCE 0.36 V at ss_cold), so its base current outran its feed as the supply fell. At
+       ss_hot with 1.15 times iref the bias collapsed about 80 mV under the low supply, which a
+       tile's shared grid can take.
+     - serious
+     - The helper's collector hangs on a 245 ohm resistor with 3.75 pF to ground, and a switch
+       that follows enable holds about 2 mA through the helper while disabled, so its VCE stays
+       between 0.75 and 1.3 V. The level shift is a VBE multiplier and the tap chain a
+       diode-connected unit, so every conducting bias device keeps a full VBE. A 98 kohm
+       resistor from vcc to the master's base offsets the stages' self-heating, which falls
+       with the supply.
+     - Bench ``bias_sag`` and the project's rows ``stage_shift_max`` (5% or less with the die at
+       2.30 V and 1.15 times iref), ``iref_headroom_sag`` (0.8 V or more there) and
+       ``bias_vce_min`` (0.7 V or more), every corner; the planted fault
+       ``helper_collector_diode``. In the CI run of commit CIRUN: SHIFT % at worst (ff_hot),
+       HEADROOM V (ss_hot), VCEMIN V (ss_hot, the level shift).
+   * - C6
+     - The differential buffer's 33 pH loads had no room at the stacked interstage without a
+       lead, and 5 pH of lead took the tilt at ss_hot over its row.
+     - serious
+     - ``layout/placement.py`` places a TopMetal2 footprint for each of the four load
+       inductors beside the stacked cells and reports each lead (30.95 um for the buffer's,
+       46.7 um for the Gilbert cell's). element.spice models each lead at 0.5 pH and 0.1 fF
+       per um, and the inductors are shortened by their leads. The buffer's load was retuned to
+       31 pH with its lead.
+     - ``tests/test_layout.py`` holds the leads of element.spice to the placement's report;
+       ``sparams`` at every corner (tilt TILT dB at worst, ff_cold, and TILTSS dB at ss_hot in
+       the CI run of commit CIRUN); the vce bench at ff_hot with the load 10% either side,
+       in the note on inductor leads.
+   * - C7
+     - The vce row ran at nominal iref only. At ff_hot the differential buffer's cascode read
+       1.4628 V at nominal and 1.494 V at 1.15 times iref.
+     - serious
+     - vcas rises from 0.83 to 0.85 of vcc. A lower vcas, as first proposed, gives the cascode
+       more of the supply (1.570 V at 1.15 times iref with 0.81 vcc). At 0.85 the cascode with
+       the rated tone and the input device when disabled set about equal peaks.
+     - The project's row ``vce_iref`` (the vce bench at 0.85 and 1.15 times iref, every
+       corner). In the CI run of commit CIRUN: VCEIREF V at worst (ff_hot, 1.15 times).

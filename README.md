@@ -92,6 +92,13 @@ The control block, rtl/element_control.sv, loads phase[1:0] and enable from data
 
 Each cell is drawn by one script in layout/ (`make layout`), which reads every device size from the cell's schematic, so a resize needs no edit of the script. The GDS is built, never committed. The Gilbert cell stands on the differential buffer: the buffer's outputs leave its top edge and the Gilbert cell's inputs its bottom edge, both on TopMetal1 at 21.5 um either side of the axis, so the interstage route is 1.22 um a side and element.spice gives it 0.12 fF. Every RF strap is drawn wide, stacked or short enough that its resistance, from the kit's typical sheet and via resistances, is under a tenth of the resistance in series with it. Each script writes its port positions and its strap resistances next to the GDS, and tests/test_layout.py holds the interstage load of element.spice and every strap's tenth to those reports. Each cell has its own configuration of kind analog, which checks DRC with the kit's KLayout deck and LVS against the schematic, extracts the wiring capacitance, and simulates the element's S-parameters with that cell extracted and the other blocks as schematics.
 
+The load inductors stay lumped, because the kit has no inductor model, but each has a footprint and a lead in the placement. layout/placement.py sizes a square TopMetal2 spiral for each of the four loads from its inductance in element.spice (the current-sheet expression of Mohan et al., "Simple Accurate Expressions for Planar Spiral Inductances", IEEE Journal of Solid-State Circuits, 1999), places it 5 um beside the Gilbert cell's outline, clear of both cells and of the balun's leads, and writes each lead's length to build/layout/leads.json. element.spice models every lead at 0.5 pH and 0.1 fF per um between the cell's output and its inductor, and tests/test_layout.py holds those values to the report.
+
+| Load | Lead (um) | Lead in element.spice | Inductor | Total | Footprint |
+|---|---|---|---|---|---|
+| differential buffer, each side | 30.95 | 15.5 pH, 3.1 fF | 15.5 pH | 31 pH | one turn, 16.6 um |
+| Gilbert cell, each side | 46.7 | 23.4 pH, 4.7 fF | 211.6 pH | 235 pH | two turns, 47.2 um |
+
 | Cell | Size (um) | Devices | Arrangement | Wiring capacitance (fF) | Largest strap against its series resistance | DRC | LVS |
 |---|---|---|---|---|---|---|---|
 | diff_buffer | 47.9 x 66.6 | 4 npn13G2, 3 rsil, 2 rppd, 1 cap_cmim | input and cascode pairs mirrored about the axis, tail resistor on it, outputs on the top edge | 102.2 | 0.067 (out_p, out_n) | 0 errors | match |
