@@ -237,8 +237,8 @@ its bench in ``signoff/orastep.toml``; one that comes with later work says so.
      - Bench ``bias_sag`` and the project's rows ``stage_shift_max`` (5% or less with the die at
        2.30 V and 1.15 times iref), ``iref_headroom_sag`` (0.8 V or more there) and
        ``bias_vce_min`` (0.7 V or more), every corner; the planted fault
-       ``helper_collector_diode``. In the CI run of commit CIRUN: SHIFT % at worst (ff_hot),
-       HEADROOM V (ss_hot), VCEMIN V (ss_hot, the level shift).
+       ``helper_collector_diode``. In the CI run of commit fe1dc0d: 3.30% at worst (ff_hot),
+       0.985 V (ss_hot), 0.745 V (ss_hot, the level shift).
    * - C6
      - The differential buffer's 33 pH loads had no room at the stacked interstage without a
        lead, and 5 pH of lead took the tilt at ss_hot over its row.
@@ -249,8 +249,8 @@ its bench in ``signoff/orastep.toml``; one that comes with later work says so.
        per um, and the inductors are shortened by their leads. The buffer's load was retuned to
        31 pH with its lead.
      - ``tests/test_layout.py`` holds the leads of element.spice to the placement's report;
-       ``sparams`` at every corner (tilt TILT dB at worst, ff_cold, and TILTSS dB at ss_hot in
-       the CI run of commit CIRUN); the vce bench at ff_hot with the load 10% either side,
+       ``sparams`` at every corner (tilt 2.80 dB at worst, ff_cold, in the CI run of commit
+       fe1dc0d); the vce bench at ff_hot with the load 10% either side,
        in the note on inductor leads.
    * - C7
      - The vce row ran at nominal iref only. At ff_hot the differential buffer's cascode read
@@ -260,4 +260,4 @@ its bench in ``signoff/orastep.toml``; one that comes with later work says so.
        more of the supply (1.570 V at 1.15 times iref with 0.81 vcc). At 0.85 the cascode with
        the rated tone and the input device when disabled set about equal peaks.
      - The project's row ``vce_iref`` (the vce bench at 0.85 and 1.15 times iref, every
-       corner). In the CI run of commit CIRUN: VCEIREF V at worst (ff_hot, 1.15 times).
+       corner). In the CI run of commit fe1dc0d: 1.472 V at worst (ff_hot, 1.15 times).

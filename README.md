@@ -19,47 +19,51 @@ State k gives an insertion phase k x 90 degrees ahead of state 0. Bit 0 of the p
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/orastep.toml` as .ci/run ran it on a clean clone of commit 5142f86 on 2026-12-20 (signoff 1.6c), with an empty HOME and a read-only copy of the locked limits beside it. The whole .ci/run took 8 min 4 s on 8 cores. Its last line was SIGNOFF OPEN: the one row that failed, input compression, is on the pending list as out of reach. Every figure of the element comes from the schematic with the differential buffer and the Gilbert cell extracted from their layouts (capacitance only) and estimated wire loads elsewhere. The model row compares the model with the same netlist, and the logic rows come from the RTL and the routed control block. The rows after the stretch rows are the project's own, taken from the design reviews. The datasheet, doc/datasheet.md, gives the same run with its sources, curves, model, logic and simulation times.
+The table is spec/table.md of `signoff run signoff/orastep.toml` as .ci/run ran it on a clean clone of commit fe1dc0d on 2026-12-20 (signoff 1.6c), with an empty HOME and a read-only copy of the locked limits beside it. The whole .ci/run took 5 min 22 s on 8 cores and 34.5 CPU-minutes. Its last line was SIGNOFF OPEN: the one row that failed, input compression, is on the pending list as out of reach. Every figure of the element comes from the schematic with the differential buffer and the Gilbert cell extracted from their layouts (capacitance only), the load inductors' leads from the placement, and estimated wire loads elsewhere. The model row compares the model with the same netlist, and the logic rows come from the RTL and the routed control block. The rows after the stretch rows are the project's own, taken from the design reviews. The datasheet, doc/datasheet.md, gives the same run with its sources, curves, model, logic and simulation times.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| RMS phase error over the four states at 110 GHz | at most 10 | 1.132 | deg | tt | 0.45301 | 1.132 | met on the schematic |
-| RMS gain error over the four states at 110 GHz | at most 1.5 | 1.0025 | dB | ff_cold | 0.11771 | 1.0025 | met on the schematic |
-| Gain from input to differential output at 110 GHz, lowest state | at least -2 | 1.6703 | dB | ss_hot | 1.6703 | 24.863 | met on the schematic |
-| Input S11 from 105 to 115 GHz, every state | at most -8 | -10.523 | dB | ss_hot | -11.138 | -10.523 | met on the schematic |
-| Output phase 1 ns after the register loads a new word, from its new state | at most 10 | 1.259 | deg | ss_hot | 0.5648 | 1.259 | met on the schematic |
-| Rollett K from 1 to 200 GHz, every state, above 1 | at least 1 | 3951.2 |  | ff_cold | 3951.2 | 25824 | met on the schematic |
-| Rollett \|delta\| from 1 to 200 GHz, every state, below 1 | at most 1 | 0.81803 |  | ff_hot | 0.7578 | 0.81803 | met on the schematic |
-| Supply power, enable high | at most 115 | 110.63 | mW | tt | 110.63 | 110.63 | met on the schematic |
-| Largest HBT collector-emitter voltage at the high supply and 85 C, every state | at most 1.5 | 1.463 | V | ff_hot temp=85 vdd=2.625 | 1.4028 | 1.463 | met on the schematic |
+| RMS phase error over the four states at 110 GHz | at most 10 | 1.142 | deg | tt | 0.50572 | 1.142 | met on the schematic |
+| RMS gain error over the four states at 110 GHz | at most 1.5 | 1.0031 | dB | ff_cold | 0.11784 | 1.0031 | met on the schematic |
+| Gain from input to differential output at 110 GHz, lowest state | at least -2 | 2.394 | dB | ss_hot | 2.394 | 25.159 | met on the schematic |
+| Input S11 from 105 to 115 GHz, every state | at most -8 | -10.526 | dB | ss_hot | -11.136 | -10.526 | met on the schematic |
+| Output phase 1 ns after the register loads a new word, from its new state | at most 10 | 1.245 | deg | ss_hot | 0.5687 | 1.245 | met on the schematic |
+| Rollett K from 1 to 200 GHz, every state, above 1 | at least 1 | 4761.2 |  | ff_cold | 4761.2 | 27053 | met on the schematic |
+| Rollett \|delta\| from 1 to 200 GHz, every state, below 1 | at most 1 | 0.82922 |  | ff_hot | 0.77134 | 0.82922 | met on the schematic |
+| Supply power, enable high | at most 115 | 110.15 | mW | tt | 110.15 | 110.15 | met on the schematic |
+| Largest HBT collector-emitter voltage at the high supply and 85 C, every state | at most 1.5 | 1.4534 | V | ff_hot temp=85 vdd=2.625 | 1.4097 | 1.4534 | met on the schematic |
 | States reached by whole-circuit writes, typical corner | at least 4 | 4 |  | tt | 4 | 4 | met on the schematic |
 | States reached by whole-circuit writes | at least 4 | 4 |  | tt | 4 | 4 | met on the schematic |
-| RMS phase error over the four states at 110 GHz, every sample of the mismatch run | at most 10 | 6.1892 | deg | tt sample 16 | 0.24993 | 6.1892 | met on the schematic |
-| RMS gain error over the four states at 110 GHz, every sample of the mismatch run | at most 1.5 | 0.50102 | dB | tt sample 14 | 0.049454 | 0.50102 | met on the schematic |
-| Model RMS phase error at 110 GHz against the transistors | at most 2 | 0.11471 | deg | ss_hot | 0.0074151 | 0.11471 | met on the schematic |
+| RMS phase error over the four states at 110 GHz, every sample of the mismatch run | at most 10 | 6.3484 | deg | tt sample 9 | 0.30407 | 6.3484 | met on the schematic |
+| RMS gain error over the four states at 110 GHz, every sample of the mismatch run | at most 1.5 | 0.47741 | dB | tt sample 9 | 0.084248 | 0.47741 | met on the schematic |
+| Model RMS phase error at 110 GHz against the transistors | at most 2 | 0.0466 | deg | ff_cold | 0.012488 | 0.0466 | met on the schematic |
 | Failures of the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Failures of the reset test, any unknown output included | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the routed logic, slow and fast corners | at least 0 | 13.738 | ns | tt | 13.738 | 13.738 | met |
 | Worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.14305 | ns | tt | 0.14305 | 0.14305 | met |
 | Routing violations of the logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Sigma of the RMS phase error over the mismatch run | at most 3 | 1.7227 | deg | tt, sigma of 20 samples | 1.7227 | 1.7227 | met on the schematic (stretch) |
-| Noise figure at 110 GHz, from .noise | at most 15 | 13.26 | dB | tt | 13.26 | 13.26 | met on the schematic (stretch) |
+| Sigma of the RMS phase error over the mismatch run | at most 3 | 1.8608 | deg | tt, sigma of 20 samples | 1.8608 | 1.8608 | met on the schematic (stretch) |
+| Noise figure at 110 GHz, from .noise | at most 15 | 13.25 | dB | tt | 13.25 | 13.25 | met on the schematic (stretch) |
 | Selector isolation of the unselected path, 105 to 115 GHz, both states | at least 29 | 33.302 | dB | ss_hot | 33.302 | 36.034 | met on the schematic |
 | Clock edge to switch driver output, whole-circuit write | at most 0.7 | 0.6571 | ns | ss_cold | 0.3049 | 0.6571 | met on the schematic |
-| Output phase change across a write to another element's address | at most 1 | 0.0397 | deg | ff_cold | 0.02364 | 0.0397 | met on the schematic |
-| State step and settling of the write bench's step control against a fixed 0.1 ps step | at most 1 | 0.4775 | deg | ff_hot | 0.09318 | 0.4775 | met on the schematic |
-| Largest change of differential gain from 105 to 115 GHz, every state | at most 3 | 2.5571 | dB | ff_cold | 1.4262 | 2.5571 | met on the schematic |
-| Largest gain from 1 to 200 GHz above the 110 GHz gain of the same state | at most 3 | 0.90712 | dB | ss_hot | 0.13495 | 0.90712 | met on the schematic |
-| Gain at 110 GHz, lowest state, with the reference current 15% low and 15% high | at least -2 | 0.14741 | dB | ss_hot iref_scale=0.85 | 0.14741 | 26.192 | met on the schematic |
-| RMS phase error at 110 GHz with the reference current 15% low and 15% high | at most 10 | 1.1942 | deg | ff_cold iref_scale=1.15 | 0.19444 | 1.1942 | met on the schematic |
-| Voltage left between vcc and the iref pin for the reference source | at least 0.8 | 0.9798 | V | ss_hot | 0.9798 | 1.4245 | met on the schematic |
-| Input 1 dB compression point at 110 GHz | at least -15 | -29.7 | dBm | ff_cold | -29.7 | -11.3 | missed on the schematic |
+| Output phase change across a write to another element's address | at most 1 | 0.03068 | deg | ss_hot | 0.01727 | 0.03068 | met on the schematic |
+| State step and settling of the write bench's step control against a fixed 0.1 ps step | at most 1 | 0.6533 | deg | ff_hot | 0.007775 | 0.6533 | met on the schematic |
+| Largest change of differential gain from 105 to 115 GHz, every state | at most 3 | 2.7995 | dB | ff_cold | 1.3812 | 2.7995 | met on the schematic |
+| Largest gain from 1 to 200 GHz above the 110 GHz gain of the same state | at most 3 | 0.81381 | dB | ss_hot | 0.09994 | 0.81381 | met on the schematic |
+| Gain at 110 GHz, lowest state, with the reference current 15% low and 15% high | at least -2 | 0.76977 | dB | ss_hot iref_scale=0.85 | 0.76977 | 26.633 | met on the schematic |
+| RMS phase error at 110 GHz with the reference current 15% low and 15% high | at most 10 | 1.1936 | deg | ff_cold iref_scale=1.15 | 0.21438 | 1.1936 | met on the schematic |
+| Voltage left between vcc and the iref pin for the reference source | at least 0.8 | 1.1703 | V | ss_hot | 1.1703 | 1.6118 | met on the schematic |
+| Largest change of a stage current with the die supply at 2.30 V and the reference 15% high, less the reference's own change | at most 5 | 3.297 | % | ff_hot | 1.793 | 3.297 | met on the schematic |
+| Voltage left between vcc and the iref pin with the die supply at 2.30 V and the reference 15% high | at least 0.8 | 0.9852 | V | ss_hot | 0.9852 | 1.229 | met on the schematic |
+| Smallest collector-emitter voltage of a conducting HBT of the bias cell, enabled | at least 0.7 | 0.7453 | V | ss_hot | 0.7453 | 0.8657 | met on the schematic |
+| Largest HBT collector-emitter voltage at the high supply and 85 C with the reference current 15% low and 15% high | at most 1.5 | 1.4721 | V | ff_hot iref_scale=1.15 temp=85 vdd=2.625 | 1.3986 | 1.4721 | met on the schematic |
+| Input 1 dB compression point at 110 GHz | at least -15 | -30.18 | dBm | ff_cold | -30.18 | -11.59 | missed on the schematic |
 
-The input compression row is out of reach with this architecture: the gain at 110 GHz spreads by about 25 dB from ss_hot to ff_cold, and the output compresses near -4 dBm, so the input 1 dB point reads -29.7 dBm at ff_cold and -11.3 dBm at ss_hot. Three attempts are recorded in doc/notes/compression and analysed in doc/notes/input_compression.md, and the row stands in signoff/pending.
+The input compression row is out of reach with this architecture: the gain at 110 GHz spreads by about 23 dB from ss_hot to ff_cold, and the output compresses near -4 dBm, so the input 1 dB point reads -30.2 dBm at ff_cold and -11.6 dBm at ss_hot. Three attempts are recorded in doc/notes/compression and analysed in doc/notes/input_compression.md, and the row stands in signoff/pending.
 
 ## Model
 
-model/ gives the gain error, phase error and noise figure of each state from 105 to 115 GHz as a cascade of complex block gains: the RC-CR split at the buffer bases, the selector's selected and leaking paths, the balun's two secondary ends, the differential buffer's mixed-mode gains and the Gilbert cell's gains in each polarity, with the noise by Friis from each block's own devices. The model bench simulates the four block decks in model/decks at the corner, each of which instantiates the element's own parts from cells/element.spice (its grid, bias, front, balun network and stages) and copies none of its netlist, builds the model, simulates the element's four states with the same netlist, and prints the gap between the two RMS phase errors at 110 GHz. In the run above the gap is 0.11 degrees at worst (ss_hot) against the 2 degree limit.
+model/ gives the gain error, phase error and noise figure of each state from 105 to 115 GHz as a cascade of complex block gains: the RC-CR split at the buffer bases, the selector's selected and leaking paths, the balun's two secondary ends, the differential buffer's mixed-mode gains and the Gilbert cell's gains in each polarity, with the noise by Friis from each block's own devices. The model bench simulates the four block decks in model/decks at the corner, each of which instantiates the element's own parts from cells/element.spice (its grid, bias, front, balun network and stages) and copies none of its netlist, builds the model, simulates the element's four states with the same netlist, and prints the gap between the two RMS phase errors at 110 GHz. In the run above the gap is 0.047 degrees at worst (ff_cold) against the 2 degree limit.
 
 ## Ports
 
@@ -70,7 +74,7 @@ model/ gives the gain error, phase error and noise figure of each state from 105
 | sel_q | in | 1.2 V logic | phase bit 0, from the register through sg13g2_buf_2 |
 | invert | in | 1.2 V logic | phase bit 1, from the register through sg13g2_buf_2 |
 | enable_n | in | 1.2 V logic | low enables the element, from the enable register through sg13g2_inv_2 |
-| iref | in | analog | reference current, 1.125 mA (0.956 to 1.294 mA) into the pin from a source tied to vcc, with 0.89 V or more across the source |
+| iref | in | analog | reference current, 1.125 mA (0.956 to 1.294 mA) into the pin from a source tied to vcc, with 0.98 V or more across the source down to 2.30 V on the die |
 | vcc | supply | 2.5 V | analog supply |
 | vddd | supply | 1.2 V | logic supply of the switch drivers' references |
 | gnd | supply | 0 V | ground |
@@ -104,7 +108,7 @@ The load inductors stay lumped, because the kit has no inductor model, but each 
 | diff_buffer | 47.9 x 66.6 | 4 npn13G2, 3 rsil, 2 rppd, 1 cap_cmim | input and cascode pairs mirrored about the axis, tail resistor on it, outputs on the top edge | 102.2 | 0.067 (out_p, out_n) | 0 errors | match |
 | gilbert | 94.9 x 80.3 | 9 npn13G2, 8 rsil, 6 rppd, 7 cap_cmim | inputs on the bottom edge at the buffer's output pitch, quad common-centroid on a 2 x 2 grid between the coupling capacitors, input and sink pairs mirrored | 316.1 | 0.071 (out_xq9) | 0 errors | match |
 
-The sizes, wiring capacitance, DRC and LVS come from `signoff run signoff/orastep_diff_buffer.toml` and `signoff run signoff/orastep_gilbert.toml` in the same CI run, both SIGNOFF PASS, and the strap ratios from the drawing scripts' reports of that build. With the differential buffer extracted alone, the lowest-state gain at 110 GHz is 2.06 dB at ss_hot against the -2 dB limit. With the Gilbert cell extracted alone, the RMS phase error is 1.15 degrees at worst (tt) against 10 degrees. Both are taken over tt, ss_hot and ff_cold with the other blocks as schematics. The planted layout fault, two quad collectors exchanged, is caught by LVS. The pictures are written by the drawing scripts (`make pictures`).
+The sizes, wiring capacitance, DRC and LVS come from `signoff run signoff/orastep_diff_buffer.toml` and `signoff run signoff/orastep_gilbert.toml` in the same CI run, both SIGNOFF PASS, and the strap ratios from the drawing scripts' reports of that build. With the differential buffer extracted alone, the lowest-state gain at 110 GHz is 2.87 dB at ss_hot against the -2 dB limit. With the Gilbert cell extracted alone, the RMS phase error is 1.15 degrees at worst (tt) against 10 degrees. Both are taken over tt, ss_hot and ff_cold with the other blocks as schematics. The planted layout fault, two quad collectors exchanged, is caught by LVS. The pictures are written by the drawing scripts (`make pictures`).
 
 ![differential buffer](doc/layout_diff_buffer.png) ![Gilbert cell](doc/layout_gilbert.png)
 
