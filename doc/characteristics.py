@@ -20,6 +20,7 @@ SOURCES = {
     "write_step": ELEMENT + ", logic in Verilator",
     "vce": ELEMENT,
     "power": ELEMENT,
+    "bias_sag": ELEMENT,
     "noise": ELEMENT,
     "compression": ELEMENT,
     "quad_selector": "schematic",
