@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import MeasureError  # noqa: E402
-from measure.netlist import _logical_lines, read_netlist  # noqa: E402
+from measure.netlist import logical_lines, read_netlist  # noqa: E402
 
 # only the two Metal1 rails (vcc on the buffer, gnd on the Gilbert cell, both 3 um wide) and the
 # TopMetal1 lines that the route joins reach the facing edges, so the wide-line Metal1 space (M1.e) sets the gap
@@ -190,7 +190,7 @@ def spice_value(text):
 def subcircuit_defaults(text, name):
     """Default parameters of one subcircuit's definition, in SI units."""
     try:
-        lines = _logical_lines(text.lower())
+        lines = logical_lines(text.lower())
     except MeasureError as error:
         raise PlacementError(f"the netlist is garbled: {error}") from error
     for line in lines:

@@ -4,7 +4,8 @@ from pathlib import Path
 from measure import MeasureError
 
 
-def _logical_lines(text):
+def logical_lines(text):
+    """Netlist lines with comments dropped and continuation lines joined."""
     lines = []
     for raw in text.splitlines():
         line = raw.split(";", 1)[0].rstrip()
@@ -32,7 +33,7 @@ def read_subcircuits(text):
     subcircuits = {}
     current = None
     top = []
-    for line in _logical_lines(text.lower()):
+    for line in logical_lines(text.lower()):
         words = line.split()
         if words[0] == ".subckt":
             if current:
