@@ -32,9 +32,9 @@ xc_shift helper_base iref cap_cmim w=10u l=10u ; 0.15 pF, bypasses the shift so 
 xr_comp vcc bline_base gnd rppd w=0.5u l=188u ; 98 kohm
 
 * tap chain
-* a diode-connected copy of the master takes iref down a resistor string from bline, so each
-* tap sits a fixed drop below bline that tracks the emitter resistors, and the chain device
-* keeps a full vbe across it
+* a diode-connected unit of the ce buffers takes iref down a resistor string from bline, so
+* each tap sits a fixed drop below bline that tracks the emitter resistors, and the chain
+* device keeps a full vbe across it
 xr_tap_gilbert bline tap_gilbert gnd rsil w=2u l=21.7u ; 80 ohm, gilbert sinks run 0.15 V
 xr_tap_front tap_gilbert tap_front gnd rsil w=2u l=29.9u ; 107 ohm, buffers run 22 mV
 xq_chain tap_front tap_front chain_e gnd npn13G2 Nx=1 ; a unit of the ce buffers

@@ -1,12 +1,11 @@
 import json
 import math
-import re
 from pathlib import Path
 
 import pytest
 
 from layout import placement
-from layout.placement import PlacementError, footprint_size, parse_report, place, place_leads
+from layout.placement import PlacementError, footprint_size, parse_report, place, place_leads, spice_value
 from measure.netlist import read_subcircuits
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,16 +17,6 @@ CELLS = ("diff_buffer", "gilbert")
 FARAD_PER_UM = 0.1e-15
 HENRY_PER_UM = 0.5e-12
 LINE_MODEL_UM = 50.0
-
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-def spice_value(text):
-    found = re.fullmatch(r"([-+]?\d*\.?\d+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
-    if not found:
-        raise ValueError(f"{text!r} is no SPICE value")
-    return float(found.group(1)) * SUFFIXES.get(found.group(2), 1.0)
-
 
 def strap_report(cell):
     path = BUILD / f"{cell}.straps.json"
