@@ -1,12 +1,12 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all cosim tone vce bias_sag layout pictures test tt signoff clean crossed logic reset flow plots tables
+.PHONY: all cosim tone vce bias_sag channel layout pictures test tt signoff clean crossed logic reset flow plots tables
 
 PYTHON_EXE ?= python3
 LAYOUT_CELLS := diff_buffer gilbert
 
-all: cosim tone vce bias_sag layout
+all: cosim tone vce bias_sag channel layout
 
 # logic for d_cosim
 # vlnggen names its library after the first source ending in .v, so the sources are linked under that name
@@ -54,8 +54,19 @@ $(BUILD)/bias_sag/saves.inc: benches/harness/bias_columns.py benches/element/bia
 	mkdir -p $(BUILD)/bias_sag
 	$(PYTHON) benches/harness/bias_columns.py --saves $@ --script $(BUILD)/bias_sag/write.ngs benches/element/bias_sag.sp cells/*.spice
 
+# the channel's vce and supply benches: device lists from the cells, as for the element's
+channel: $(BUILD)/channel_vce/saves.inc $(BUILD)/channel_supply/saves.inc
+
+$(BUILD)/channel_vce/saves.inc: benches/harness/hbt_saves.py benches/channel/channel_vce.sp cells/*.spice measure/netlist.py measure/vce.py
+	mkdir -p $(BUILD)/channel_vce
+	$(PYTHON) benches/harness/hbt_saves.py --dc --dc-group driver=xdut.xdriver. --saves $@ --script $(BUILD)/channel_vce/vce_max.ngs benches/channel/channel_vce.sp cells/*.spice
+
+$(BUILD)/channel_supply/saves.inc: benches/harness/bias_columns.py benches/channel/channel_supply.sp cells/*.spice measure/netlist.py measure/bias.py
+	mkdir -p $(BUILD)/channel_supply
+	$(PYTHON) benches/harness/bias_columns.py --plan channel --saves $@ --script $(BUILD)/channel_supply/write.ngs benches/channel/channel_supply.sp cells/*.spice
+
 # drawn core, from the kit's pcells
-layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds) $(BUILD)/layout/leads.json
+layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds) $(BUILD)/layout/leads.json $(BUILD)/layout/driver_leads.json
 
 $(BUILD)/layout/%.gds: layout/%.py layout/kit.py measure/netlist.py cells/%.spice
 	mkdir -p $(BUILD)/layout
@@ -64,6 +75,10 @@ $(BUILD)/layout/%.gds: layout/%.py layout/kit.py measure/netlist.py cells/%.spic
 # load inductors and their leads beside the stacked cells, from the port reports
 $(BUILD)/layout/leads.json: layout/placement.py measure/netlist.py cells/element.spice $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
 	$(PYTHON) layout/placement.py $(BUILD)/layout
+
+# the driver's inductors beside its stages, and their leads
+$(BUILD)/layout/driver_leads.json: layout/driver_floorplan.py layout/placement.py measure/netlist.py cells/driver.spice
+	$(PYTHON) layout/driver_floorplan.py $(BUILD)/layout
 
 # pictures of the drawn cells for the documents, committed
 pictures: layout

@@ -1,4 +1,5 @@
 import re
+from typing import NamedTuple
 
 import numpy as np
 
@@ -24,6 +25,33 @@ STAGE_NODES = {
 STAGES = tuple(STAGE_NODES)
 BIAS_PATH = ".xbias.xref."
 
+
+class Plan(NamedTuple):
+    """What a bias bench reads: stages by the voltage across a resistor, bias cells by path,
+    stages read by the collector current of every HBT under a path, and the reference pins."""
+
+    stage_nodes: dict
+    bias_paths: tuple
+    current_stage_path: str = ""
+    pins: tuple = ("iref",)
+
+
+# the element alone, as benches/element/bias_sag.sp instantiates it
+ELEMENT = Plan(STAGE_NODES, (BIAS_PATH,))
+
+# the channel, as benches/channel/channel_supply.sp instantiates it: the element's stages under
+# its own instance, and each signal HBT of the driver as a stage of its own, read by its current
+DRIVER_PATH = "xdut.xdriver."
+DRIVER_BIAS_PATH = ".xdriver.xbias."
+CHANNEL = Plan(
+    {stage: tuple(node and node.replace("xdut.", "xdut.xelement.", 1) for node in nodes)
+     for stage, nodes in STAGE_NODES.items()},
+    (".xelement" + BIAS_PATH, DRIVER_BIAS_PATH),
+    DRIVER_PATH,
+    ("iref", "iref_drv"),
+)
+PLANS = {"element": ELEMENT, "channel": CHANNEL}
+
 # every figure is the mean over the last 2 ns of its 40 ns run
 WINDOW_S = (38e-9, 40e-9)
 
@@ -40,24 +68,58 @@ def _voltage(net):
     return "0" if net == "0" else f"v({net})"
 
 
-def bias_devices(netlist):
-    """(name, collector vector, emitter vector, current vector) of every npn13G2 in the bias cell."""
+def _current(path):
+    return f"@q.{path}.qnpn13g2[ic]"
+
+
+def _device_name(path, plan):
+    """A bias device's name: the instance alone for one bias cell, with its cell's path for more."""
+    if len(plan.bias_paths) == 1:
+        return path.rsplit(".", 1)[-1]
+    return path.split(".", 1)[-1]
+
+
+def bias_devices(netlist, plan=ELEMENT):
+    """(name, collector vector, emitter vector, current vector) of every npn13G2 in the plan's bias cells."""
     devices = []
+    found = set()
     for path, _, pins in leaf_instances(netlist, ["npn13g2"]):
-        if BIAS_PATH in path:
-            devices.append((path.rsplit(".", 1)[-1], _voltage(pins[0]), _voltage(pins[2]),
-                            f"@q.{path}.qnpn13g2[ic]"))
-    if not devices:
-        raise MeasureError("the netlist has no npn13G2 in the bias cell")
+        for bias_path in plan.bias_paths:
+            if bias_path in path:
+                devices.append((_device_name(path, plan), _voltage(pins[0]), _voltage(pins[2]), _current(path)))
+                found.add(bias_path)
+                break
+    for bias_path in plan.bias_paths:
+        if bias_path not in found:
+            raise MeasureError(f"the netlist has no npn13G2 in the bias cell under {bias_path.strip('.')}")
     return devices
 
 
-def columns(netlist):
-    """The vectors that the bench writes after each run, in order: supply, pin, stages, bias devices."""
-    vectors = ["v(vcc)", "v(iref)"]
-    for plus, minus in STAGE_NODES.values():
+def stage_devices(netlist, plan=ELEMENT):
+    """(name, collector vector, emitter vector, current vector) of every HBT under the plan's
+    current_stage_path that is in no bias cell; each is a stage read by its current."""
+    if not plan.current_stage_path:
+        return []
+    devices = []
+    for path, _, pins in leaf_instances(netlist, ["npn13g2"]):
+        if path.startswith(plan.current_stage_path) and not any(bias in path for bias in plan.bias_paths):
+            devices.append((path[len("xdut."):], _voltage(pins[0]), _voltage(pins[2]), _current(path)))
+    if not devices:
+        raise MeasureError(f"the netlist has no npn13G2 under {plan.current_stage_path.rstrip('.')}")
+    return devices
+
+
+def current_stages(netlist, plan=ELEMENT):
+    """Stage name and collector-current vector of every stage read by its current."""
+    return {name: current for name, _, _, current in stage_devices(netlist, plan)}
+
+
+def columns(netlist, plan=ELEMENT):
+    """The vectors that the bench writes after each run, in order: supply, pins, stages, bias devices."""
+    vectors = ["v(vcc)"] + [f"v({pin})" for pin in plan.pins]
+    for plus, minus in plan.stage_nodes.values():
         vectors += [f"v({plus})"] + ([f"v({minus})"] if minus else [])
-    for _, collector, emitter, current in bias_devices(netlist):
+    for _, collector, emitter, current in stage_devices(netlist, plan) + bias_devices(netlist, plan):
         vectors += [vector for vector in (collector, emitter) if vector != "0"] + [current]
     unique = []
     for vector in vectors:
@@ -81,15 +143,18 @@ def window_means(path, vectors, window=WINDOW_S):
     return means
 
 
-def stage_voltages(means):
-    """Voltage across each stage's resistor from the window means."""
+def stage_voltages(means, plan=ELEMENT, netlist=""):
+    """Each stage's reading from the window means: the voltage across its resistor, or the
+    collector current of a stage read by its current."""
     result = {}
-    for stage, (plus, minus) in STAGE_NODES.items():
+    for stage, (plus, minus) in plan.stage_nodes.items():
         result[stage] = means[f"v({plus})"] - (means[f"v({minus})"] if minus else 0.0)
+    for stage, current in current_stages(netlist, plan).items():
+        result[stage] = means[current]
     return result
 
 
-def stage_shifts(nominal, sag, scale):
+def stage_shifts(nominal, sag, scale, stages=STAGES):
     """Change of each stage current from the nominal run to the sag run, in percent, less the reference's own change.
 
     A stage that collapses or reverses reads as a shift of -100% or beyond.
@@ -97,7 +162,7 @@ def stage_shifts(nominal, sag, scale):
     if not scale > 0:
         raise MeasureError(f"the reference scale {scale} is not positive")
     shifts = {}
-    for stage in STAGES:
+    for stage in stages:
         if stage not in nominal or stage not in sag:
             raise MeasureError(f"no reading of {stage} in both runs")
         if not nominal[stage] > 0:
@@ -137,9 +202,14 @@ def check_columns(log, vectors, runs=2):
         raise MeasureError(f"the bench writes other vectors than the netlist needs (missing {missing}, extra {extra})")
 
 
-def sag_figures(netlist, log, nominal_path, sag_path):
-    """Figures of one bias_sag run: stage_shift_max_pct, iref_headroom_sag_v, bias_vce_min_v and what sets them."""
-    vectors = columns(netlist)
+def sag_figures(netlist, log, nominal_path, sag_path, plan=ELEMENT):
+    """Figures of one bias_sag run: stage_shift_max_pct, iref_headroom_sag_v, bias_vce_min_v and what sets them.
+
+    With more than one reference pin, iref_headroom_sag_v is the least of them and
+    headrooms holds each. With stages read by their current, stage_vce_min is the
+    smallest collector-emitter voltage of a conducting one in the nominal run, and its device.
+    """
+    vectors = columns(netlist, plan)
     check_columns(log, vectors)
     nominal = window_means(nominal_path, vectors)
     sag = window_means(sag_path, vectors)
@@ -148,9 +218,15 @@ def sag_figures(netlist, log, nominal_path, sag_path):
     if abs(die - SAG_VCC_V) > SAG_VCC_TOLERANCE_V:
         raise MeasureError(f"the sag run held the die at {die:.4f} V, not {SAG_VCC_V} V")
 
-    shifts = stage_shifts(stage_voltages(nominal), stage_voltages(sag), SAG_IREF_SCALE)
+    readings_nominal = stage_voltages(nominal, plan, netlist)
+    shifts = stage_shifts(readings_nominal, stage_voltages(sag, plan, netlist), SAG_IREF_SCALE,
+                          tuple(readings_nominal))
     shift, stage = largest_shift(shifts)
-    vce, device = smallest_conducting_vce(bias_devices(netlist), nominal)
+    vce, device = smallest_conducting_vce(bias_devices(netlist, plan), nominal)
+    stage_vce = smallest_conducting_vce(stage_devices(netlist, plan), nominal) if plan.current_stage_path else None
+    headrooms = {pin: die - sag[f"v({pin})"] for pin in plan.pins}
+    headroom, pin = pick_worst(headrooms, "min")
     return {"stage_shift_max_pct": shift, "stage_shift_stage": stage, "shifts": shifts,
-            "vcc_die_sag_v": die, "iref_headroom_sag_v": die - sag["v(iref)"],
-            "bias_vce_min_v": vce, "bias_vce_device": device}
+            "vcc_die_sag_v": die, "iref_headroom_sag_v": headroom, "iref_headroom_pin": pin,
+            "headrooms": headrooms, "bias_vce_min_v": vce, "bias_vce_device": device,
+            "stage_vce_min": stage_vce, "nominal_means": nominal}

@@ -18,6 +18,14 @@ CASES = [
     ("enable_high", 184.2, 185.6),
 ]
 
+# windows (ns) with no tone, settled, where the channel's bench reads every HBT's DC collector-emitter
+# voltage: in reset, enabled in state 0 before its tone, and disabled after the enable-low write
+DC_WINDOWS = [
+    ("dc_reset", 3.0, 8.9),
+    ("dc_enabled", 80.0, 84.2),
+    ("dc_disabled", 178.0, 184.1),
+]
+
 # the tone is on over each case's window, except over the first 1.2 ns of the enable-low
 # transition, where the bias still holds and the element is still in state 0
 TONE_WINDOWS = [(start, stop) if name != "enable_low" else (166.2, stop) for name, start, stop in CASES]

@@ -166,3 +166,50 @@ def test_missing_or_garbled_file_fails(tmp_path):
     (tmp_path / "sag.txt").write_text((tmp_path / "nominal.txt").read_text().replace("e-", "x-", 1))
     with pytest.raises(MeasureError, match="non-numeric"):
         sag_figures(NETLIST, log(vectors), tmp_path / "nominal.txt", tmp_path / "sag.txt")
+
+
+CHANNEL_NETLIST = """
+xdut a b c channel
+.subckt channel a b c
+xelement a b c element
+xdriver a b c driver
+.ends
+.subckt element a b c
+xbias a b c element_bias
+xq_stage a b c 0 npn13g2 nx=4
+.ends
+.subckt element_bias a b c
+xref a b c bias
+.ends
+.subckt bias a b c
+xq_master a b m 0 npn13g2 nx=1
+.ends
+.subckt driver a b c
+xbias a b c driver_bias
+xq1 a b 0 0 npn13g2 nx=4
+xq2 c a b 0 npn13g2 nx=4
+.ends
+.subckt driver_bias a b c
+xq_ref a b r 0 npn13g2 nx=1
+.ends
+"""
+
+
+def test_channel_columns_read_the_element_under_its_instance_and_each_driver_device_by_its_current():
+    from measure.bias import CHANNEL
+    vectors = columns(CHANNEL_NETLIST, CHANNEL)
+    assert vectors[:3] == ["v(vcc)", "v(iref)", "v(iref_drv)"]
+    assert "v(xdut.xelement.xdiff_stage.xdiff.tail)" in vectors
+    assert "@q.xdut.xdriver.xq1.qnpn13g2[ic]" in vectors
+    assert "@q.xdut.xdriver.xq2.qnpn13g2[ic]" in vectors
+    # bias devices of both cells, and no signal device of the element by its current
+    assert "@q.xdut.xelement.xbias.xref.xq_master.qnpn13g2[ic]" in vectors
+    assert "@q.xdut.xdriver.xbias.xq_ref.qnpn13g2[ic]" in vectors
+    assert "@q.xdut.xelement.xq_stage.qnpn13g2[ic]" not in vectors
+    assert len(vectors) == len(set(vectors))
+
+
+def test_channel_without_a_driver_bias_cell_fails():
+    from measure.bias import CHANNEL
+    with pytest.raises(MeasureError, match="xdriver.xbias"):
+        columns(CHANNEL_NETLIST.replace("xbias a b c driver_bias", "xother a b c driver_bias"), CHANNEL)

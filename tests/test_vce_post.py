@@ -76,3 +76,41 @@ def test_read_run_needs_the_log(tmp_path):
     (tmp_path / "run.log").write_text(log())
     netlist, text = read_run(tmp_path)
     assert checked_hbt_count(netlist, text) == 3
+
+
+def test_dc_windows_hold_no_tone_and_the_generated_script_reads_each(tmp_path):
+    import subprocess
+    import sys
+    from pathlib import Path
+
+    from measure.vce import DC_WINDOWS
+
+    # the tone gate rises 0.1 ns before a window's start is reached, so a margin of 0.1 ns
+    for name, start, stop in DC_WINDOWS:
+        assert start < stop
+        for first, last in TONE_WINDOWS:
+            assert stop + 0.1 <= first or start >= last + 0.1, (name, first, last)
+
+    root = Path(__file__).resolve().parents[1]
+    deck = root / "tests" / "cases" / "vce_dc_netlist.sp"
+    saves, script = tmp_path / "saves.inc", tmp_path / "script.ngs"
+    for extra in ([], ["--dc", "--dc-group", "first=xdut.xq1"]):
+        subprocess.run([sys.executable, str(root / "benches/harness/hbt_saves.py"), *extra,
+                        "--saves", str(saves), "--script", str(script), str(deck)], check=True)
+        text = script.read_text()
+        assert ("vce_dc_max_v" in text) == bool(extra)
+        assert ("vce_dc_first_v" in text) == bool(extra)
+    for name, start, stop in DC_WINDOWS:
+        assert f"time ge {start:g}e-9" in text and f"vce_dc_window_empty: {name}" in text
+
+
+def test_a_dc_group_with_no_device_fails(tmp_path):
+    import subprocess
+    import sys
+    from pathlib import Path
+
+    root = Path(__file__).resolve().parents[1]
+    result = subprocess.run([sys.executable, str(root / "benches/harness/hbt_saves.py"), "--dc", "--dc-group",
+                             "none=xdut.xnothing", "--saves", str(tmp_path / "s"), "--script", str(tmp_path / "t"),
+                             str(root / "tests/cases/vce_dc_netlist.sp")], capture_output=True, text=True)
+    assert result.returncode != 0 and "no npn13G2 under xdut.xnothing" in result.stderr

@@ -43,7 +43,7 @@ raddr0 addr0 vddd 50
 .options method=gear reltol=3e-4 klu
 .control
 tran 0.3p 186n 0 100p
-rusage trantime
+rusage trantime tranpoints
 source $ROOT/build/vce/vce_max.ngs
 .endc
 .end

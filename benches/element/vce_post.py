@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from measure.ngspice_log import transient_seconds  # noqa: E402
+from measure.ngspice_log import transient_points, transient_seconds  # noqa: E402
 from measure.post import run  # noqa: E402
 from measure.vce import case_peaks, checked_hbt_count, read_run  # noqa: E402
 
@@ -17,6 +17,7 @@ def main(folder):
     print(f"hbt_checked = {count}")
     print(f"cases_checked = {len(peaks)}")
     print(f"cpu_s = {cpu_s:.4g}")
+    print(f"tran_points = {transient_points(folder / 'run.log')}")
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from measure import MeasureError  # noqa: E402
 from measure.netlist import leaf_instances  # noqa: E402
-from measure.vce import CASES  # noqa: E402
+from measure.vce import CASES, DC_WINDOWS  # noqa: E402
 
 
 def voltage(net):
@@ -22,7 +22,11 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--saves", required=True, help="include file with the .save lines")
     parser.add_argument("--script", required=True, help="ngspice script that prints vce_max_v")
-    parser.add_argument("netlists", nargs="+", help="the deck that instantiates the element, then every cell file")
+    parser.add_argument("--dc", action="store_true",
+                        help="also print vce_dc_max_v, the largest VCE over the windows with no tone")
+    parser.add_argument("--dc-group", action="append", default=[], metavar="NAME=PREFIX",
+                        help="with --dc, also print vce_dc_NAME_v over the devices whose path starts with PREFIX")
+    parser.add_argument("netlists", nargs="+", help="the deck that instantiates the design, then every cell file")
     args = parser.parse_args()
 
     try:
@@ -76,6 +80,40 @@ def main():
             f"echo \"vce_{name}_v = $&case_worst\"",
             f"echo \"vce_{name}_v set by $case_device\"",
         ]
+    # dc: every device over the windows with no tone, each window held to have points, and
+    # each group of devices on its own
+    groups = []
+    for entry in args.dc_group:
+        name, _, prefix = entry.partition("=")
+        if not name or not prefix:
+            sys.exit(f"hbt_saves: --dc-group {entry!r} is not NAME=PREFIX")
+        members = [device for device in devices if device[0].startswith(prefix)]
+        if not members:
+            sys.exit(f"hbt_saves: no npn13G2 under {prefix}")
+        groups.append((f"vce_dc_{name}_v", members))
+    if groups and not args.dc:
+        sys.exit("hbt_saves: --dc-group needs --dc")
+    if args.dc:
+        for figure, members in [("vce_dc_max_v", devices)] + groups:
+            lines += ["let dc_worst = -1", "set dc_device = none"]
+            for name, start, stop in DC_WINDOWS:
+                lines += [
+                    f"let dc_mask = (time ge {start:g}e-9) * (time le {stop:g}e-9)",
+                    "if vecmax(dc_mask) eq 0",
+                    f"  echo \"vce_dc_window_empty: {name}\"",
+                    "end",
+                    "if vecmax(dc_mask) > 0",
+                ]
+                for path, _, pins in members:
+                    lines += [
+                        f"  let vce_this = vecmax(({voltage(pins[0])} - {voltage(pins[2])}) * dc_mask - 10 * (1 - dc_mask))",
+                        "  if vce_this > dc_worst",
+                        "    let dc_worst = vce_this",
+                        f"    set dc_device = {path} in {name}",
+                        "  end",
+                    ]
+                lines.append("end")
+            lines += [f"echo \"{figure} = $&dc_worst\"", f"echo \"{figure} set by $dc_device\""]
     Path(args.script).write_text("\n".join(lines) + "\n")
 
 

@@ -1,0 +1,26 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from measure.channel import cm_rejection, element_gains  # noqa: E402
+from measure.post import run  # noqa: E402
+from measure.sparams import read_states, sparams_report  # noqa: E402
+from measure.worst import pick_worst  # noqa: E402
+
+
+def main(folder):
+    # the channel's figures come from the Touchstone files as read back, as the element's do
+    networks = read_states(folder)
+    print("\n".join(sparams_report(networks)))
+    rejection, state = cm_rejection(networks)
+    print(f"cm_rejection_db = {rejection:.4g}")
+    print(f"cm_rejection_db set by state {state}")
+    gain, state = pick_worst(element_gains((folder / "run.log").read_text(errors="replace")), "min")
+    print(f"element_gain_min_db = {gain:.4g}")
+    print(f"element_gain_min_db set by state {state}")
+
+
+if __name__ == "__main__":
+    run("channel_sparams_post", main)

@@ -1,0 +1,29 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from measure import MeasureError  # noqa: E402
+from measure.ngspice_log import transient_points, transient_seconds  # noqa: E402
+from measure.post import run  # noqa: E402
+from measure.vce import case_peaks, checked_hbt_count, read_run  # noqa: E402
+
+
+def main(folder):
+    netlist, log = read_run(folder)
+    if "vce_dc_window_empty" in log:
+        raise MeasureError("a window with no tone has no time points, so the DC figure is void")
+    for figure in ("vce_dc_max_v", "vce_dc_driver_v"):
+        if f"{figure} = " not in log:
+            raise MeasureError(f"run.log has no {figure}")
+    count = checked_hbt_count(netlist, log)
+    peaks = case_peaks(log)
+    print(f"hbt_checked = {count}")
+    print(f"cases_checked = {len(peaks)}")
+    print(f"cpu_s = {transient_seconds(folder / 'run.log'):.4g}")
+    print(f"tran_points = {transient_points(folder / 'run.log')}")
+
+
+if __name__ == "__main__":
+    run("channel_vce_post", main)

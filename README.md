@@ -1,10 +1,20 @@
 # orastep
 
-orastep is a 2-bit active phase-shifting element for the transmit side of a 110 GHz point-to-point radio, one element per antenna, in IHP SG13G2. It takes the distributed carrier from 50 ohm and drives the differential 100 ohm input of the antenna driver at 0, 90, 180 or 270 degrees. It runs from 2.5 V (2.375 to 2.625 V) over 0 to 85 C, and a small SystemVerilog block loads its phase word and enable from a 50 MHz control bus.
+orastep is the transmit channel of a 110 GHz point-to-point radio in IHP SG13G2, one channel per antenna: a 2-bit active phase-shifting element followed by a pseudo-differential driver amplifier into the antenna's 100 ohm differential feed. The element takes the distributed carrier from 50 ohm and gives it 0, 90, 180 or 270 degrees of phase; the driver lifts it to the antenna's level. Both run from 2.5 V (2.375 to 2.625 V) over 0 to 85 C, share one enable, and each has its own reference current. A small SystemVerilog block loads the element's phase word and enable from a 50 MHz control bus.
 
-The circuits are hand-written SPICE on the kit's npn13G2, rsil, rppd and cap_cmim, with lumped inductors and a lumped balun (Q of 15 at 110 GHz), because the kit has no inductor model. The differential buffer and the Gilbert cell are drawn in KLayout from the kit's PCells, and every row of the element is simulated with those two cells extracted.
+The circuits are hand-written SPICE on the kit's npn13G2, rsil, rppd and cap_cmim, with lumped inductors and a lumped balun (Q of 15 at 110 GHz), because the kit has no inductor model. The element's differential buffer and Gilbert cell are drawn in KLayout from the kit's PCells, and every row of the element and of the channel is simulated with those two cells extracted. The driver is first-cut transistors, with its inductors' footprints and leads from a floorplan. A four-channel tile (a carrier splitter, four channels and a tile control that switches all four on one clock edge) is the specification's later work and is not built yet (signoff/pending).
 
 ## Block diagram
+
+The channel:
+
+```
+rf_in --> element --> out_p --> wire, DC block --> driver half p: five stages --> ant_p    50 ohm a side,
+ 50 ohm               out_n --> wire, DC block --> driver half n: five stages --> ant_n    100 ohm differential
+          sel_q, invert, enable_n, iref             enable_n (shared), iref_drv
+```
+
+The element:
 
 ```
             +---------------------- 90 degree stage ----------------------+
@@ -116,17 +126,17 @@ The sizes, wiring capacitance, DRC and LVS come from `signoff run signoff/oraste
 
 | Folder | Contents |
 |---|---|
-| cells/ | one hand-written subcircuit a block, and element.spice, the level above them |
-| layout/ | the drawing scripts of the differential buffer and the Gilbert cell, and the placement of one on the other |
+| cells/ | one hand-written subcircuit a block, element.spice, the level above the element's blocks, driver.spice, the driver amplifier, and channel.spice, the element and the driver with the DC blocks and wires between them |
+| layout/ | the drawing scripts of the differential buffer and the Gilbert cell, the placement of one on the other with the element's load inductors, and the floorplan of the driver's inductors |
 | rtl/ | the control logic and its d_cosim wrapper |
 | tb/ | the self-checking logic testbench (Verilator), the reset test (Icarus) and their run scripts |
 | flow/ | the OpenROAD flow of the control block: configuration, constraints and run script |
 | model/ | the element's model, its block decks and the model bench |
-| benches/ | ngspice decks by design under test: harness/ (supplies, sources, loads, control drive, and the generators of the tone and the vce device list; it instantiates no design), element/ (the element's decks and their post scripts) and blocks/ (block benches) |
-| measure/ | measurement code: S-parameter files, mixed mode, Rollett K, I/Q demodulation, and the figures of every element bench |
+| benches/ | ngspice decks by design under test: harness/ (supplies, sources, loads, control drive, and the generators of the tone and the vce device list; it instantiates no design), element/ (the element's decks and their post scripts), channel/ (the channel's and the driver's decks and their post scripts) and blocks/ (block benches) |
+| measure/ | measurement code: S-parameter files, mixed mode, Rollett K, I/Q demodulation, and the figures of every element and channel bench |
 | tests/ | tests of the measurement code, with the inputs that the project writes in tests/cases/, and the planted faults in tests/faults/ |
-| signoff/ | the three sign-off configurations, the locked limits and the pending list |
-| doc/ | the datasheet and its plots, the scripts that draw them from a sign-off run, the design review table and the design notes |
+| signoff/ | the four sign-off configurations (the element, its two drawn cells, and the channel with its own rows), the locked limits and the pending list |
+| doc/ | the datasheet and its plots, the scripts that draw them and the run-time tables from a sign-off run, the design review table and the design notes |
 
 ## Use
 
@@ -140,7 +150,7 @@ Run the tests (this is the command that CI runs):
 
     make test
 
-`make all` builds the Verilator library for d_cosim, the generated bench inputs (the gated tone and the vce bench's device list) and the GDS of the drawn cells, and `make signoff` runs the whole sign-off of every configuration. CI (.ci/run) installs the packages, checks that every tool is installed, builds from source, runs `make test`, prints signoff/pending and runs `signoff run` whole on signoff/orastep.toml, signoff/orastep_diff_buffer.toml and signoff/orastep_gilbert.toml.
+`make all` builds the Verilator library for d_cosim, the generated bench inputs (the gated tone, the device lists of the element's and the channel's vce and bias benches), the GDS of the drawn cells and the leads of the element's and the driver's inductors, and `make signoff` runs the whole sign-off of every configuration. CI (.ci/run) installs the packages, checks that every tool is installed, builds from source, runs `make test`, prints signoff/pending and runs `signoff run` whole on signoff/orastep.toml, signoff/orastep_diff_buffer.toml, signoff/orastep_gilbert.toml and signoff/orastep_tile.toml, and last prints each channel transient's time points and CPU time against the element's vce bench at the same corner (doc/bench_budget.py).
 
 `make logic`, `make reset` and `make flow` run the control block's testbench, reset test and flow into build/. `make plots RUN_NAME="..."` draws the datasheet's plots from the sign-off run in build/signoff/orastep (or RUN=folder), and `make tables` prints its tables of characteristics and run times.
 
