@@ -7,10 +7,12 @@ to carry each fix before design started. No limit of the specification was eased
 cases came from a second reading of the plan (S1, S2), five from a review of the first
 element as built on the schematic (E1 to E5), four from a review of the drawn core and of
 CI's run time (C1 to C4), and three from a review of the repaired core (C5 to C7). They are
-entered at the end of the table.
+entered at the end of the table. The plan of the channel and tile was reviewed in the same way
+before any of it was designed (T1 to T5).
 
 The last column names the test or run that covers each case. A run that exists now is named by
-its bench in ``signoff/orastep.toml``; one that comes with later work says so.
+its bench in ``signoff/orastep.toml``, or for the channel in ``signoff/orastep_tile.toml``; one
+that comes with later work says so.
 
 .. list-table::
    :header-rows: 1
@@ -261,3 +263,61 @@ its bench in ``signoff/orastep.toml``; one that comes with later work says so.
        the rated tone and the input device when disabled set about equal peaks.
      - The project's row ``vce_iref`` (the vce bench at 0.85 and 1.15 times iref, every
        corner). In the CI run of commit fe1dc0d: 1.472 V at worst (ff_hot, 1.15 times).
+   * - T1
+     - The driver's input at the edge of a -10 dB match. The element's output is nearly a
+       current source (about 580 ohm a side), so its swing and its quad's VCE follow the
+       driver's input resistance: into 96 ohm a side the quad reaches about 1.55 V at 2.625 V
+       and 85 C, into 26 ohm a side ss_hot loses 2.5 dB of gain.
+     - serious
+     - The driver's input is matched with a resistive part (85 ohm from the first base to the
+       bypassed bias line, with a shunt inductor), so it holds over the corners; the element's
+       gain and VCE are judged again with the driver as its load.
+     - Rows ``driver_input_match`` and ``driver_input_match_n`` (``driver_sparams``, -15 dB or
+       less each side, 105 to 115 GHz), ``channel_element_gain`` (``channel_sparams``) and
+       ``channel_vce`` (``channel_vce``), every corner. In the CI run of commit {RUN}:
+       {T1}.
+   * - T2
+     - Output power at ss_hot: the element gives about -13.7 dBm there at the rated carrier, so
+       +6 dBm needs about 20 dB from the driver, more than three stages give; the element and
+       a driver of 140 mW already passed the old power rows.
+     - serious
+     - Five stages a half, each a cascode on its own current sink, the sinks denser than the
+       signal devices; the final stage two stacks into a low-pass match that takes the feed to
+       about 30 ohm at the collectors. Channel power 300 mW at tt.
+     - Rows ``driver_gain`` (20 dB or more), ``channel_pout`` (+6 dBm or more at the rated
+       carrier, ``channel_power``) and ``channel_power`` (300 mW or less at tt,
+       ``channel_supply``). In the CI run of commit {RUN}: {T2}
+   * - T3
+     - The driver's final stage at 2.625 V and 85 C: saturated, it swings from its knee to about
+       twice its DC VCE, so the 1.5 V rule needs 0.92 V DC or less there while +6 dBm needs
+       0.8 V or more at 2.375 V; a resistor feed would follow vcc and lose its drop when
+       disabled.
+     - serious
+     - Every stage is a stack: the upper base follows vcc less a fixed drop from a divider that
+       enable does not switch, the lower device's base sits on the divider's lower tap, and the
+       sink's bypassed collector below it is the drop that holds when the current stops; no
+       collector has a resistor feed. Disabled, the bias leaves each stage about a tenth of its
+       current.
+     - The channel's vce bench at 2.625 V and 85 C with the driver saturated, disabled, in
+       reset and across enable changes, at 0.85, 1 and 1.15 times both references, every
+       corner: rows ``channel_vce`` (1.5 V), ``driver_vce_dc`` and ``channel_vce_dc`` (1.3 V DC).
+       In the CI run of commit {RUN}: {T3}
+   * - T4
+     - A gain word ahead of a saturated driver moves the output by 1 to 2 dB at tt and by
+       about 12 dB at ss_hot, and changes the driver's AM-PM with every code.
+     - serious
+     - The gain word is withdrawn; amplitude control will be planned from the channel's
+       measured large-signal behaviour once the tile stands.
+     - Not built yet: amplitude control stands in ``signoff/pending``. The channel's output
+       power and phase at the rated carrier over the corners (``channel_power``) are the
+       measured behaviour it will start from.
+   * - T5
+     - Three aggressors: an update moves three channels at once, and with 20 dB of isolation
+       and a reflection change of 0.3 a state the victim sees 3.3 degrees and 0.49 dB.
+     - serious
+     - The element's input reflection changes by 0.1 or less between any two states, because
+       the selector switches after the buffers.
+     - The tile's rows (the element's reflection change and the coupling with three aggressors
+       switched together, at small signal and at the rated carrier) come with the tile, which
+       is not built yet and stands in ``signoff/pending``. ``channel_sparams`` already prints
+       reflection_change_max of one channel: {T5}

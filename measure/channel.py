@@ -8,7 +8,7 @@ from measure import MeasureError
 from measure.demod import tone_phasor
 from measure.element import CARRIER_HZ, STATE_STEP_DEG, STATES
 from measure.files import read_real_wrdata
-from measure.sparams import frequency_index, mixed_mode, wrap_degrees
+from measure.sparams import band_indices, frequency_index, mixed_mode, wrap_degrees
 from measure.worst import pick_worst
 
 NS = 1e-9
@@ -46,6 +46,28 @@ def cm_rejection(networks, centre=CARRIER_HZ):
             raise MeasureError(f"state {state}: zero differential gain at {centre / 1e9:g} GHz")
         rejections[state] = math.inf if scs21 == 0 else 20 * math.log10(sds21 / scs21)
     return pick_worst(rejections, "min")
+
+
+def reflection_change(networks, band=(105e9, 115e9)):
+    """Largest change of the input reflection between two states over the band, and the states and frequency.
+
+    The magnitude of the complex difference of S11, which is what a shared feed sees of a
+    channel that switches.
+    """
+    worst = (-1.0, None)
+    for first in range(len(networks)):
+        for second in range(first + 1, len(networks)):
+            frequency = np.asarray(networks[first].f, dtype=float)
+            if not np.allclose(frequency, np.asarray(networks[second].f, dtype=float), rtol=1e-7):
+                raise MeasureError(f"states {first} and {second} have different sweeps")
+            inside = band_indices(frequency, *band)
+            change = np.abs(np.asarray(networks[first].s)[inside, 0, 0] - np.asarray(networks[second].s)[inside, 0, 0])
+            index = int(np.argmax(change))
+            if change[index] > worst[0]:
+                worst = (float(change[index]), (first, second, float(frequency[inside][index])))
+    if worst[1] is None:
+        raise MeasureError("fewer than two states")
+    return worst
 
 
 def element_gains(log):

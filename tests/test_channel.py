@@ -16,6 +16,7 @@ from measure.channel import (
     output_one_db_point,
     power_report,
     rated_phase_errors,
+    reflection_change,
 )
 from measure.element import CARRIER_HZ as CARRIER
 from measure.ngspice_log import transient_points
@@ -148,3 +149,15 @@ def test_channel_starting_guesses_are_the_elements_under_the_channel():
     element = guesses("benches/element/nodeset.inc", "xdut.")
     channel = guesses("benches/channel/nodeset.inc", "xdut.xelement.")
     assert {node: value for node, value in channel.items() if node in element} == element
+
+
+def test_reflection_change_is_the_largest_difference_between_two_states_in_the_band():
+    f = np.array([100e9, 105e9, 110e9, 115e9, 120e9])
+    states = []
+    for s11 in ([0.1, 0.1, 0.1, 0.1, 0.9], [0.1, 0.15, 0.1, 0.1, -0.9], [0.1, 0.1, 0.1j + 0.1, 0.1, 0.0]):
+        s = np.zeros((5, 3, 3), dtype=complex)
+        s[:, 0, 0] = s11
+        states.append(SimpleNamespace(f=f, s=s))
+    change, (first, second, hertz) = reflection_change(states)
+    assert change == pytest.approx(0.1)
+    assert (first, second, hertz) == (0, 2, 110e9)

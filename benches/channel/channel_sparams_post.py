@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from measure.channel import cm_rejection, element_gains  # noqa: E402
+from measure.channel import cm_rejection, element_gains, reflection_change  # noqa: E402
 from measure.post import run  # noqa: E402
 from measure.sparams import read_states, sparams_report  # noqa: E402
 from measure.worst import pick_worst  # noqa: E402
@@ -17,6 +17,9 @@ def main(folder):
     rejection, state = cm_rejection(networks)
     print(f"cm_rejection_db = {rejection:.4g}")
     print(f"cm_rejection_db set by state {state}")
+    change, (first, second, hertz) = reflection_change(networks)
+    print(f"reflection_change_max = {change:.4g}")
+    print(f"reflection_change_max set by states {first} and {second} at {hertz / 1e9:g} GHz")
     gain, state = pick_worst(element_gains((folder / "run.log").read_text(errors="replace")), "min")
     print(f"element_gain_min_db = {gain:.4g}")
     print(f"element_gain_min_db set by state {state}")

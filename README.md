@@ -102,6 +102,35 @@ The control block, rtl/element_control.sv, loads phase[1:0] and enable from data
 | phase | 2 | out | bit 0 is sel_q, bit 1 is invert |
 | enable | 1 | out | bias enable |
 
+## Channel
+
+cells/channel.spice is the element, a 40 um top-metal wire and a 2.4 pF DC block on each output, and the driver amplifier, cells/driver.spice. The element and the driver share vcc, gnd and enable_n; each has its own reference input.
+
+The driver is two identical single-ended halves with no shared tail. Each half is five stages, tuned to 110 GHz by a shunt inductor at each collector and a MIM capacitor in series to the next base, with a damping resistor across each load and each stage's own supply branch and decoupling. Every stage is a stack of three npn13G2: the upper device's base sits on a divider from vcc that enable does not switch, 10 mV under vcc, so its VCE is one VBE and 10 mV whatever the supply; the lower device takes the signal on its base, which sits on the divider's lower tap; and a current sink below it, a copy of the bias master with its collector bypassed, is the stack's drop, which the divider and not the current sets, so it holds when the current stops. No collector is fed through a resistor. The input is matched with a resistive part (85 ohm from the first base to the bypassed bias line, with a shunt inductor), and the final stage, two stacks in parallel, feeds the 50 ohm side of the antenna through a low-pass match that brings it to about 30 ohm at the collectors. The bias master is one diode-connected unit of the sinks on iref_drv; enable_n high switches in twenty more units beside it, which leave every stage about a tenth of its current.
+
+| Stage | Signal devices (emitters) | Sink (emitters) | Current at tt, each half (mA) |
+|---|---|---|---|
+| 1 | 2 | 3 | 2.47 |
+| 2 | 3 | 4 | 3.31 |
+| 3 | 4 | 6 | 4.98 |
+| 4, pre-driver | 8 | 12 | 10.06 |
+| 5, final, two stacks | 6 each | 9 each | 15.04 |
+
+The currents are the collector currents of the channel_supply bench at tt in the run that the results table names.
+
+Each inductor of the driver has its lead from a floorplan: layout/driver_floorplan.py places each half's stages in a row along the signal path with every inductor a square TopMetal2 spiral (sized as the element's, by the current-sheet expression) beside its stage, 5 um from the device strip and 5 um from its neighbours, and writes build/layout/driver_leads.json. Every lead is 8.5 um, 4.25 pH and 0.85 fF in driver.spice, and tests/test_driver_floorplan.py holds driver.spice's leads to the floorplan.
+
+| Port | Direction | Domain | Description |
+|---|---|---|---|
+| rf_in | in | RF, 50 ohm | carrier input, as the element's |
+| ant_p, ant_n | out | RF, 100 ohm differential | antenna feed, 50 ohm a side, through the antenna's DC blocks |
+| sel_q, invert, enable_n | in | 1.2 V logic | as the element's; enable_n also disables the driver |
+| iref | in | analog | the element's reference current, as the element's |
+| iref_drv | in | analog | the driver's reference current, 1 mA into the pin from a source tied to vcc; the pin sits at one VBE (0.87 V at tt) |
+| vcc | supply | 2.5 V | analog supply of the element and the driver |
+| vddd | supply | 1.2 V | logic supply, as the element's |
+| gnd | supply | 0 V | ground |
+
 ## Drawn core
 
 Each cell is drawn by one script in layout/ (`make layout`), which reads every device size from the cell's schematic, so a resize needs no edit of the script. The GDS is built, never committed. The Gilbert cell stands on the differential buffer: the buffer's outputs leave its top edge and the Gilbert cell's inputs its bottom edge, both on TopMetal1 at 21.5 um either side of the axis, so the interstage route is 1.22 um a side and element.spice gives it 0.12 fF. Every RF strap is drawn wide, stacked or short enough that its resistance, from the kit's typical sheet and via resistances, is under a tenth of the resistance in series with it. Each script writes its port positions and its strap resistances next to the GDS, and tests/test_layout.py holds the interstage load of element.spice and every strap's tenth to those reports. Each cell has its own configuration of kind analog, which checks DRC with the kit's KLayout deck and LVS against the schematic, extracts the wiring capacitance, and simulates the element's S-parameters with that cell extracted and the other blocks as schematics.
