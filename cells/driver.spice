@@ -25,7 +25,7 @@ xr_n_damp n_damp gnd gnd rsil w=10u l=4u
 * master
 * one emitter of the stages' current sinks, diode connected; each sink is Nx times it.
 * iref enters at one vbe, so the pin leaves the reference source about 1.5 V of vcc
-xq_master iref iref gnd gnd npn13G2 Nx=1 ; iref less the sinks' base currents, 0.9 mA
+xq_master iref iref gnd gnd npn13G2 Nx=1 ; iref less the sinks' base currents, 0.82 mA at tt
 xr_bx iref bx gnd rsil w=2u l=10u ; 35 ohm, with the capacitor keeps rf off the master
 xc_bx bx gnd cap_cmim w=20u l=20u ; 0.6 pF
 

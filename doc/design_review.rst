@@ -274,8 +274,10 @@ that comes with later work says so.
        gain and VCE are judged again with the driver as its load.
      - Rows ``driver_input_match`` and ``driver_input_match_n`` (``driver_sparams``, -15 dB or
        less each side, 105 to 115 GHz), ``channel_element_gain`` (``channel_sparams``) and
-       ``channel_vce`` (``channel_vce``), every corner. In the CI run of commit {RUN}:
-       {T1}.
+       ``channel_vce`` (``channel_vce``), every corner. In the CI run of commit 717154a:
+       input S11 -18.2 dB at worst (ff_cold), the element's lowest-state gain
+       with the driver as its load 3.27 dB at worst (ss_hot), and the channel's largest VCE
+       1.4977 V (ff_hot, 1.15 times the references, the element's differential buffer).
    * - T2
      - Output power at ss_hot: the element gives about -13.7 dBm there at the rated carrier, so
        +6 dBm needs about 20 dB from the driver, more than three stages give; the element and
@@ -286,7 +288,10 @@ that comes with later work says so.
        about 30 ohm at the collectors. Channel power 300 mW at tt.
      - Rows ``driver_gain`` (20 dB or more), ``channel_pout`` (+6 dBm or more at the rated
        carrier, ``channel_power``) and ``channel_power`` (300 mW or less at tt,
-       ``channel_supply``). In the CI run of commit {RUN}: {T2}
+       ``channel_supply``). In the CI run of commit 717154a: driver gain 21.6 dB at
+       ss_hot; output power +3.5 dBm at ss_hot, unmet after three recorded attempts
+       (doc/notes/driver_attempts) and pending, +7.1 to +9.1 dBm at the other corners; 297.1 mW
+       at tt.
    * - T3
      - The driver's final stage at 2.625 V and 85 C: saturated, it swings from its knee to about
        twice its DC VCE, so the 1.5 V rule needs 0.92 V DC or less there while +6 dBm needs
@@ -301,7 +306,10 @@ that comes with later work says so.
      - The channel's vce bench at 2.625 V and 85 C with the driver saturated, disabled, in
        reset and across enable changes, at 0.85, 1 and 1.15 times both references, every
        corner: rows ``channel_vce`` (1.5 V), ``driver_vce_dc`` and ``channel_vce_dc`` (1.3 V DC).
-       In the CI run of commit {RUN}: {T3}
+       In the CI run of commit 717154a: 1.4977 V at worst
+       (ff_hot, 1.15 times the references, set by the element's differential buffer); the
+       driver's largest DC VCE 1.149 V; ``channel_vce_dc`` 1.464 V, set by the element when
+       disabled, unmet and pending (the note on the element's DC headroom).
    * - T4
      - A gain word ahead of a saturated driver moves the output by 1 to 2 dB at tt and by
        about 12 dB at ss_hot, and changes the driver's AM-PM with every code.
@@ -320,4 +328,5 @@ that comes with later work says so.
      - The tile's rows (the element's reflection change and the coupling with three aggressors
        switched together, at small signal and at the rated carrier) come with the tile, which
        is not built yet and stands in ``signoff/pending``. ``channel_sparams`` already prints
-       reflection_change_max of one channel: {T5}
+       reflection_change_max of one channel: 0.030 at worst (ff_cold) in the CI run of commit 717154a, against the 0.1
+       that the tile's row will hold.

@@ -29,7 +29,9 @@ State k gives an insertion phase k x 90 degrees ahead of state 0. Bit 0 of the p
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/orastep.toml` as .ci/run ran it on a clean clone of commit fe1dc0d on 2026-12-20 (signoff 1.6c), with an empty HOME and a read-only copy of the locked limits beside it. The whole .ci/run took 5 min 22 s on 8 cores and 34.5 CPU-minutes. Its last line was SIGNOFF OPEN: the one row that failed, input compression, is on the pending list as out of reach. Every figure of the element comes from the schematic with the differential buffer and the Gilbert cell extracted from their layouts (capacitance only), the load inductors' leads from the placement, and estimated wire loads elsewhere. The model row compares the model with the same netlist, and the logic rows come from the RTL and the routed control block. The rows after the stretch rows are the project's own, taken from the design reviews. The datasheet, doc/datasheet.md, gives the same run with its sources, curves, model, logic and simulation times.
+### Element
+
+The table is spec/table.md of `signoff run signoff/orastep.toml` as .ci/run ran it on a clean clone of commit 717154a on 2026-12-20 (signoff 1.6c), with an empty HOME and a read-only copy of the locked limits beside it. The whole .ci/run, the channel's configuration included, took 16 min 5 s on 8 cores and 103 CPU-minutes; the element's runs took 2,469 s of them and the channel's 3,597 s. Its last line for the element was SIGNOFF OPEN: the one row that failed, input compression, is on the pending list as out of reach. The table is identical to that of the run of commit fe1dc0d, from which the datasheet, doc/datasheet.md, takes its sources, curves, model, logic and simulation times. Every figure of the element comes from the schematic with the differential buffer and the Gilbert cell extracted from their layouts (capacitance only), the load inductors' leads from the placement, and estimated wire loads elsewhere. The model row compares the model with the same netlist, and the logic rows come from the RTL and the routed control block. The rows after the stretch rows are the project's own, taken from the design reviews.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -70,6 +72,47 @@ The table is spec/table.md of `signoff run signoff/orastep.toml` as .ci/run ran 
 | Input 1 dB compression point at 110 GHz | at least -15 | -30.18 | dBm | ff_cold | -30.18 | -11.59 | missed on the schematic |
 
 The input compression row is out of reach with this architecture: the gain at 110 GHz spreads by about 23 dB from ss_hot to ff_cold, and the output compresses near -4 dBm, so the input 1 dB point reads -30.2 dBm at ff_cold and -11.6 dBm at ss_hot. Three attempts are recorded in doc/notes/compression and analysed in doc/notes/input_compression.md, and the row stands in signoff/pending.
+
+### Channel
+
+The table is spec/table.md of `signoff run signoff/orastep_tile.toml` in the same CI run, the project's own rows for the channel from the plan's budget table, each at every corner unless it names one. Its last line was SIGNOFF OPEN: the three rows that failed stand in signoff/pending with their figures and causes. The element inside the channel is the same netlist with the same two cells extracted; the driver is first-cut transistors with its inductors' leads from the floorplan.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| RMS phase error at the rated carrier over the four states, or the error of a state more than 15 deg from its step | at most 10 | 0.9292 | deg | tt | 0.9292 | 0.9292 | met on the schematic |
+| Output power into the 100 ohm antenna feed at the rated carrier, 110 GHz, worst state | at least 6 | 3.505 | dBm | ss_hot | 3.505 | 9.119 | missed on the schematic |
+| RMS phase error at 110 GHz at the rated carrier, driver saturated | at most 10 | 3.249 | deg | ss_cold | 0.3157 | 3.249 | met on the schematic |
+| RMS phase error at 110 GHz, small-signal | at most 10 | 1.1441 | deg | tt | 0.5066 | 1.1441 | met on the schematic |
+| RMS gain error at 110 GHz, small-signal | at most 1.5 | 1.0027 | dB | ff_cold | 0.11756 | 1.0027 | met on the schematic |
+| Output common mode below differential at 110 GHz, worst state | at least 20 | 40 | dB | ss_cold | 40 | 40.82 | met on the schematic |
+| Rollett K, 1 to 200 GHz, differential and common-mode output | at least 1 | 12753 |  | ff_cold | 12753 | 37403 | met on the schematic |
+| Rollett \|delta\|, 1 to 200 GHz, differential and common-mode output | at most 1 | 0.87257 |  | ff_cold | 0.80485 | 0.87257 | met on the schematic |
+| The element's gain at 110 GHz with the driver as its load, lowest state | at least -2 | 3.274 | dB | ss_hot | 3.274 | 26.65 | met on the schematic |
+| Driver small-signal differential gain at 110 GHz (budgeted at ss_hot) | at least 20 | 21.623 | dB | ss_hot | 21.623 | 54.277 | met on the schematic |
+| Driver input match on the in_p side, 105 to 115 GHz | at most -15 | -18.172 | dB | ff_cold | -23.595 | -18.172 | met on the schematic |
+| Driver input match on the in_n side, 105 to 115 GHz | at most -15 | -18.172 | dB | ff_cold | -23.595 | -18.172 | met on the schematic |
+| Largest HBT collector-emitter voltage of the channel at the high supply and 85 C, rated carrier, disabled, in reset and across enable changes, references at 0.85, 1 and 1.15 times | at most 1.5 | 1.4977 | V | ff_hot iref_scale=1.15 temp=85 vdd=2.625 | 1.394 | 1.4977 | met on the schematic |
+| Largest DC HBT collector-emitter voltage of the channel at the high supply and 85 C, enabled, disabled and in reset | at most 1.3 | 1.4644 | V | ff_hot iref_scale=0.85 temp=85 vdd=2.625 | 1.3708 | 1.4644 | missed on the schematic |
+| Channel supply power, enabled, both references included | at most 300 | 297.13 | mW | tt | 297.13 | 297.13 | met on the schematic |
+| Largest change of an element or driver stage current with the die supply at 2.30 V and both references 15% high, less the references' own change | at most 5 | 5.439 | % | ff_cold | 1.947 | 5.439 | missed on the schematic |
+| Voltage left between vcc and each reference pin with the die supply at 2.30 V and both references 15% high | at least 0.8 | 0.9858 | V | ss_hot | 0.9858 | 1.231 | met on the schematic |
+| Smallest collector-emitter voltage of a conducting HBT of the element's and the driver's bias cells, enabled | at least 0.7 | 0.743 | V | ss_hot | 0.743 | 0.8635 | met on the schematic |
+| Smallest collector-emitter voltage of a conducting HBT of the driver's stages, enabled, no tone | at least 0.7 | 0.7016 | V | ss_cold | 0.7016 | 0.7511 | met on the schematic |
+| Largest DC HBT collector-emitter voltage of the driver at the high supply and 85 C, enabled, disabled and in reset | at most 1.3 | 1.1488 | V | ff_hot iref_scale=0.85 temp=85 vdd=2.625 | 1.0677 | 1.1488 | met on the schematic |
+
+The channel's job at typical, channel_function_tt, is met: at the rated carrier every state lies within 1.4 degrees of its step at tt, 0.93 degrees RMS. Three rows are unmet:
+- channel_pout: +3.5 dBm at ss_hot against +6 dBm, +7.1 to +9.1 dBm at the other corners. At ss_hot every driver stage runs 18 to 20% under its tt current, because the sinks' base currents come out of the one reference, and within 300 mW at tt (297.1 mW) and the 1.5 V VCE row no split of the current among the stages and no output load reached +6 dBm there; three attempts are recorded in doc/notes/driver_attempts.
+- channel_stage_shift: 5.44% at ff_cold against 5%, set by the pre-driver's sink, whose VCE follows the divider and so the supply (doc/notes/driver_stage_shift_ff_cold.md).
+- channel_vce_dc: 1.46 V DC against the plan's 1.3 V, set by the element's differential buffer and CE buffers when disabled or in reset; the element's locked vce row holds only the 1.5 V peak, which the channel meets (1.4977 V at ff_hot with the references 15% high). The driver's own devices stay at 1.15 V DC or less (driver_vce_dc).
+
+Each of the channel's transients took at most 1.60 times the time points and 2.81 times the CPU time of the element's vce bench at the same corner in the same run, against the plan's three times (doc/bench_budget.py, printed by CI):
+
+| Bench | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| channel_power, CPU against the element's vce bench | 1.99 | 1.95 | 1.18 | 2.08 | 2.81 |
+| channel_power, time points against it | 0.91 | 0.79 | 0.58 | 0.94 | 1.13 |
+| channel_vce, worst reference, CPU against it | 2.39 | 1.74 | 1.59 | 2.42 | 2.79 |
+| channel_vce, worst reference, time points against it | 1.42 | 1.21 | 1.21 | 1.60 | 1.60 |
 
 ## Model
 

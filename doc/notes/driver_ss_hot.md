@@ -17,3 +17,5 @@ One step of sink emitters at a time, on the first cut's interstages (driver_spar
 Each stage's sink is a copy of the master with its own emitter count (ns) larger than its signal devices' (nx): 3 on 2, 4 on 3, 6 on 4, 12 on 8, and 9 on 6 in each of the final stage's two stacks. The interstages were retuned at ss_hot, ff_cold and ff_hot together (see the note on stability at ff_cold). driver_sparams reads gain_db = 22.55 dB at ss_hot (42.84 tt, 34.55 ss_cold, 47.09 ff_hot, 54.62 ff_cold), and input S11 of -17.9 to -21.0 dB. The channel's supply reads 297.1 mW at tt (channel_supply), against 300 mW.
 
 The output power at ss_hot rose to 4.29 dBm (channel_power, ss_hot), and is still under the +6 dBm row: see the note on the pre-driver's current and the records in driver_attempts.
+
+These figures are of the driver with 30 um leads. With the floorplan's 8.5 um leads and the loads retuned, driver_sparams reads 21.6 dB at ss_hot and channel_power 3.5 dBm there: see the note on the driver's leads from the floorplan.
