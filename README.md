@@ -31,7 +31,7 @@ State k gives an insertion phase k x 90 degrees ahead of state 0. Bit 0 of the p
 
 ### Element
 
-The table is spec/table.md of `signoff run signoff/orastep.toml` as .ci/run ran it on a clean clone of commit 717154a on 2026-12-20 (signoff 1.6c), with an empty HOME and a read-only copy of the locked limits beside it. The whole .ci/run, the channel's configuration included, took 16 min 5 s on 8 cores and 103 CPU-minutes; the element's runs took 2,469 s of them and the channel's 3,597 s. Its last line for the element was SIGNOFF OPEN: the one row that failed, input compression, is on the pending list as out of reach. The table is identical to that of the run of commit fe1dc0d, from which the datasheet, doc/datasheet.md, takes its sources, curves, model, logic and simulation times. Every figure of the element comes from the schematic with the differential buffer and the Gilbert cell extracted from their layouts (capacitance only), the load inductors' leads from the placement, and estimated wire loads elsewhere. The model row compares the model with the same netlist, and the logic rows come from the RTL and the routed control block. The rows after the stretch rows are the project's own, taken from the design reviews.
+The table is spec/table.md of `signoff run signoff/orastep.toml` as .ci/run ran it on a clean clone of commit 717154a on 2026-12-20 (signoff 1.6c), with an empty HOME and a read-only copy of the locked limits beside it. The whole .ci/run, the channel's configuration included, took 16 min 5 s on 8 cores and 103 CPU-minutes; the element's runs took 2,469 s of them and the channel's 3,597 s. The same .ci/run on a clean clone of commit f233888, after notes and attempt records were added, gave identical tables in 11 min 48 s and 76.7 CPU-minutes. Its last line for the element was SIGNOFF OPEN: the one row that failed, input compression, is on the pending list as out of reach. The table is identical to that of the run of commit fe1dc0d, from which the datasheet, doc/datasheet.md, takes its sources, curves, model, logic and simulation times. Every figure of the element comes from the schematic with the differential buffer and the Gilbert cell extracted from their layouts (capacitance only), the load inductors' leads from the placement, and estimated wire loads elsewhere. The model row compares the model with the same netlist, and the logic rows come from the RTL and the routed control block. The rows after the stretch rows are the project's own, taken from the design reviews.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -105,7 +105,7 @@ The channel's job at typical, channel_function_tt, is met: at the rated carrier 
 - channel_stage_shift: 5.44% at ff_cold against 5%, set by the pre-driver's sink, whose VCE follows the divider and so the supply (doc/notes/driver_stage_shift_ff_cold.md).
 - channel_vce_dc: 1.46 V DC against the plan's 1.3 V, set by the element's differential buffer and CE buffers when disabled or in reset; the element's locked vce row holds only the 1.5 V peak, which the channel meets (1.4977 V at ff_hot with the references 15% high). The driver's own devices stay at 1.15 V DC or less (driver_vce_dc).
 
-Each of the channel's transients took at most 1.60 times the time points and 2.81 times the CPU time of the element's vce bench at the same corner in the same run, against the plan's three times (doc/bench_budget.py, printed by CI):
+Each of the channel's transients took at most 1.60 times the time points and 2.81 times the CPU time of the element's vce bench at the same corner in the same run, against the plan's three times (doc/bench_budget.py, printed by CI); in the run of f233888 the time points were the same and the CPU ratio reached 2.93 (channel_vce at ff_hot with the references 1.15 times), so the CPU budget has little margin:
 
 | Bench | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
