@@ -1,4 +1,4 @@
-orastep driver amplifier alone, driven and loaded as in the channel
+orastep driver amplifier alone, behind the channel's dc blocks and into the antenna load
 
 * harness
 .include $ROOT/benches/harness/supplies.inc
@@ -6,7 +6,7 @@ orastep driver amplifier alone, driven and loaded as in the channel
 .include $ROOT/benches/harness/static_control.inc
 .include $ROOT/benches/harness/antenna_load.inc
 
-* design under test, behind the channel's dc blocks
+* design under test, behind the channel's dc blocks; the channel's 40 um wire before them is left out
 .include $ROOT/cells/driver.spice
 .include $ROOT/cells/inductor.spice
 xc_block_p src_p in_p cap_cmim w=40u l=40u
