@@ -109,11 +109,6 @@ def stage_devices(netlist, plan=ELEMENT):
     return devices
 
 
-def current_stages(netlist, plan=ELEMENT):
-    """Stage name and collector-current vector of every stage read by its current."""
-    return {name: current for name, _, _, current in stage_devices(netlist, plan)}
-
-
 def columns(netlist, plan=ELEMENT):
     """The vectors that the bench writes after each run, in order: supply, pins, stages, bias devices."""
     vectors = ["v(vcc)"] + [f"v({pin})" for pin in plan.pins]
@@ -143,13 +138,13 @@ def window_means(path, vectors, window=WINDOW_S):
     return means
 
 
-def stage_voltages(means, plan=ELEMENT, netlist=""):
-    """Each stage's reading from the window means: the voltage across its resistor, or the
-    collector current of a stage read by its current."""
+def stage_voltages(means, plan=ELEMENT, stages=()):
+    """Each stage's reading from the window means: the voltage across its resistor, or, for each of
+    stages (from stage_devices), the collector current of a stage read by its current."""
     result = {}
     for stage, (plus, minus) in plan.stage_nodes.items():
         result[stage] = means[f"v({plus})"] - (means[f"v({minus})"] if minus else 0.0)
-    for stage, current in current_stages(netlist, plan).items():
+    for stage, _, _, current in stages:
         result[stage] = means[current]
     return result
 
@@ -218,15 +213,16 @@ def sag_figures(netlist, log, nominal_path, sag_path, plan=ELEMENT):
     if abs(die - SAG_VCC_V) > SAG_VCC_TOLERANCE_V:
         raise MeasureError(f"the sag run held the die at {die:.4f} V, not {SAG_VCC_V} V")
 
-    readings_nominal = stage_voltages(nominal, plan, netlist)
-    shifts = stage_shifts(readings_nominal, stage_voltages(sag, plan, netlist), SAG_IREF_SCALE,
+    stages = stage_devices(netlist, plan)
+    readings_nominal = stage_voltages(nominal, plan, stages)
+    shifts = stage_shifts(readings_nominal, stage_voltages(sag, plan, stages), SAG_IREF_SCALE,
                           tuple(readings_nominal))
     shift, stage = largest_shift(shifts)
     vce, device = smallest_conducting_vce(bias_devices(netlist, plan), nominal)
-    stage_vce = smallest_conducting_vce(stage_devices(netlist, plan), nominal) if plan.current_stage_path else None
+    stage_vce = smallest_conducting_vce(stages, nominal) if stages else None
     headrooms = {pin: die - sag[f"v({pin})"] for pin in plan.pins}
     headroom, pin = pick_worst(headrooms, "min")
     return {"stage_shift_max_pct": shift, "stage_shift_stage": stage, "shifts": shifts,
             "vcc_die_sag_v": die, "iref_headroom_sag_v": headroom, "iref_headroom_pin": pin,
             "headrooms": headrooms, "bias_vce_min_v": vce, "bias_vce_device": device,
-            "stage_vce_min": stage_vce, "nominal_means": nominal}
+            "stage_vce_min": stage_vce}

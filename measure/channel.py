@@ -5,26 +5,17 @@ import re
 import numpy as np
 
 from measure import MeasureError
-from measure.demod import tone_phasor
+from measure.compression import COMPRESSION_DB, LOAD_OHM, step_phasors
 from measure.element import CARRIER_HZ, STATE_STEP_DEG, STATES
 from measure.files import read_real_wrdata
 from measure.sparams import band_indices, frequency_index, mixed_mode, wrap_degrees
 from measure.worst import pick_worst
-
-NS = 1e-9
-SOURCE_OHM = 50.0
-LOAD_OHM = 100.0
 
 # tone levels at rf_in and the end of each step, as benches/channel/channel_power.sp drives them
 LEVELS_DBM = [-40, -34, -28, -24, -20, -17, -15, -12, -9, -6]
 STEP_ENDS_NS = [0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5, 1.7, 1.9, 2.1]
 RATED_DBM = -15
 SATURATED_DBM = -6
-
-WINDOW_PERIODS = 6
-GUARD = 5e-12
-LEVEL_TOLERANCE_DB = 0.05
-COMPRESSION_DB = 1.0
 
 # a state whose output lies further than this from its step fails the channel's function
 FUNCTION_STATE_DEG = 15.0
@@ -88,10 +79,6 @@ def element_gains(log):
     return found
 
 
-def available_dbm(emf_peak):
-    return 10 * math.log10(emf_peak**2 / (8 * SOURCE_OHM) / 1e-3)
-
-
 def output_dbm(output_peak):
     """Power into the 100 ohm differential antenna feed from the peak differential voltage."""
     return 10 * math.log10(output_peak**2 / (2 * LOAD_OHM) / 1e-3)
@@ -100,24 +87,14 @@ def output_dbm(output_peak):
 def step_readings(time, emf, output):
     """Input level, output power, phase of the output against the source and drift of every step.
 
-    Each step is read over WINDOW_PERIODS whole carrier periods that end
-    GUARD before the step does; the drift is the output power there against
-    the window just before it, to show whether the hold was long enough.
+    Each step is read as the element's compression bench reads its steps
+    (measure.compression.step_phasors); the drift is the output power over
+    the last window against the window just before it.
     """
-    span = WINDOW_PERIODS / CARRIER_HZ
     steps = []
-    for nominal, end in zip(LEVELS_DBM, STEP_ENDS_NS):
-        last = end * NS - GUARD - span
-        powers = []
-        for start in (last - span, last):
-            source = tone_phasor(time, emf, CARRIER_HZ, start, WINDOW_PERIODS)
-            response = tone_phasor(time, output, CARRIER_HZ, start, WINDOW_PERIODS)
-            if source == 0 or response == 0:
-                raise MeasureError(f"no tone in the {nominal} dBm step")
-            powers.append(output_dbm(abs(response)))
-        level = available_dbm(abs(source))
-        if abs(level - nominal) > LEVEL_TOLERANCE_DB:
-            raise MeasureError(f"the {nominal} dBm step reads {level:.3f} dBm at the source")
+    for level, windows in step_phasors(time, emf, output, LEVELS_DBM, STEP_ENDS_NS):
+        powers = [output_dbm(abs(response)) for _, response in windows]
+        source, response = windows[-1]
         phase = float(np.degrees(np.angle(response / source)))
         steps.append({"level": level, "pout": powers[1], "phase": phase, "drift": powers[1] - powers[0]})
     return steps

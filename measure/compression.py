@@ -31,28 +31,42 @@ def transducer_gain_db(output_peak, emf_peak):
     return 10 * math.log10((output_peak**2 / (2 * LOAD_OHM)) / (emf_peak**2 / (8 * SOURCE_OHM)))
 
 
-def step_levels(time, emf, output):
-    """Input level, gain and drift over the hold of every step.
+def step_phasors(time, emf, output, levels=LEVELS_DBM, ends=STEP_ENDS_NS):
+    """Input level and the source and response phasors over the last two windows of every step.
 
     Each step is read over WINDOW_PERIODS whole carrier periods that end
-    GUARD before the step does. The drift is the gain there against the
-    window just before it, to show whether the hold was long enough.
+    GUARD before the step does, and over the window just before that, to
+    show whether the hold was long enough. Returns (level, [(source,
+    response) of the earlier window, of the last]) a step, the level taken
+    from the last window and held to its nominal value.
     """
     span = WINDOW_PERIODS / CARRIER_HZ
     steps = []
-    for nominal, end in zip(LEVELS_DBM, STEP_ENDS_NS):
+    for nominal, end in zip(levels, ends):
         last = end * NS - GUARD - span
-        gains = []
+        windows = []
         for start in (last - span, last):
-            emf_peak = abs(tone_phasor(time, emf, CARRIER_HZ, start, WINDOW_PERIODS))
-            output_peak = abs(tone_phasor(time, output, CARRIER_HZ, start, WINDOW_PERIODS))
-            if emf_peak == 0 or output_peak == 0:
+            source = tone_phasor(time, emf, CARRIER_HZ, start, WINDOW_PERIODS)
+            response = tone_phasor(time, output, CARRIER_HZ, start, WINDOW_PERIODS)
+            if source == 0 or response == 0:
                 raise MeasureError(f"no tone in the {nominal} dBm step")
-            gains.append(transducer_gain_db(output_peak, emf_peak))
-
-        level = available_dbm(emf_peak)
+            windows.append((source, response))
+        level = available_dbm(abs(windows[-1][0]))
         if abs(level - nominal) > LEVEL_TOLERANCE_DB:
             raise MeasureError(f"the {nominal} dBm step reads {level:.3f} dBm at the source")
+        steps.append((level, windows))
+    return steps
+
+
+def step_levels(time, emf, output):
+    """Input level, gain and drift over the hold of every step.
+
+    The drift is the gain over the last window against the window just
+    before it (see step_phasors).
+    """
+    steps = []
+    for level, windows in step_phasors(time, emf, output):
+        gains = [transducer_gain_db(abs(response), abs(source)) for source, response in windows]
         steps.append((level, gains[1], gains[1] - gains[0]))
     return steps
 

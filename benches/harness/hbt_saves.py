@@ -18,6 +18,21 @@ def voltage(net):
     return "0" if net == "0" else f"v({net})"
 
 
+def masked_worst(devices, mask, worst, device, label=""):
+    """ngspice lines that raise the vector worst to the largest VCE of the devices over the time points
+    where the vector mask is 1, and name the device that sets it in the variable device."""
+    lines = [f"if vecmax({mask}) > 0"]
+    for path, _, pins in devices:
+        lines += [
+            f"  let vce_this = vecmax(({voltage(pins[0])} - {voltage(pins[2])}) * {mask} - 10 * (1 - {mask}))",
+            f"  if vce_this > {worst}",
+            f"    let {worst} = vce_this",
+            f"    set {device} = {path}{label}",
+            "  end",
+        ]
+    return lines + ["end"]
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--saves", required=True, help="include file with the .save lines")
@@ -65,18 +80,9 @@ def main():
             f"let case_mask = (time ge {start:g}e-9) * (time le {stop:g}e-9)",
             "let case_worst = -1",
             "set case_device = none",
-            "if vecmax(case_mask) > 0",
         ]
-        for path, _, pins in devices:
-            lines += [
-                f"  let vce_this = vecmax(({voltage(pins[0])} - {voltage(pins[2])}) * case_mask - 10 * (1 - case_mask))",
-                "  if vce_this > case_worst",
-                "    let case_worst = vce_this",
-                f"    set case_device = {path}",
-                "  end",
-            ]
+        lines += masked_worst(devices, "case_mask", "case_worst", "case_device")
         lines += [
-            "end",
             f"echo \"vce_{name}_v = $&case_worst\"",
             f"echo \"vce_{name}_v set by $case_device\"",
         ]
@@ -102,17 +108,8 @@ def main():
                     "if vecmax(dc_mask) eq 0",
                     f"  echo \"vce_dc_window_empty: {name}\"",
                     "end",
-                    "if vecmax(dc_mask) > 0",
                 ]
-                for path, _, pins in members:
-                    lines += [
-                        f"  let vce_this = vecmax(({voltage(pins[0])} - {voltage(pins[2])}) * dc_mask - 10 * (1 - dc_mask))",
-                        "  if vce_this > dc_worst",
-                        "    let dc_worst = vce_this",
-                        f"    set dc_device = {path} in {name}",
-                        "  end",
-                    ]
-                lines.append("end")
+                lines += masked_worst(members, "dc_mask", "dc_worst", "dc_device", f" in {name}")
             lines += [f"echo \"{figure} = $&dc_worst\"", f"echo \"{figure} set by $dc_device\""]
     Path(args.script).write_text("\n".join(lines) + "\n")
 
