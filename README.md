@@ -105,7 +105,7 @@ The channel's job at typical, channel_function_tt, is met: at the rated carrier 
 - channel_stage_shift: 5.44% at ff_cold against 5%, set by the pre-driver's sink, whose VCE follows the divider and so the supply (doc/notes/driver_stage_shift_ff_cold.md).
 - channel_vce_dc: 1.46 V DC against the plan's 1.3 V, set by the element's differential buffer and CE buffers when disabled or in reset; the element's locked vce row holds only the 1.5 V peak, which the channel meets (1.4977 V at ff_hot with the references 15% high). The driver's own devices stay at 1.15 V DC or less (driver_vce_dc).
 
-Each of the channel's transients took at most 1.60 times the time points and 2.81 times the CPU time of the element's vce bench at the same corner in the same run, against the plan's three times (doc/bench_budget.py, printed by CI); in the run of f233888 the time points were the same and the CPU ratio reached 2.93 (channel_vce at ff_hot with the references 1.15 times), so the CPU budget has little margin:
+Each of the channel's transients took at most 1.60 times the time points and 2.81 times the CPU time of the element's vce bench at the same corner in the same run, against the plan's three times (doc/bench_budget.py, printed by CI); in the run of f233888 the time points were the same and the CPU ratio reached 2.93 (channel_vce at ff_hot with the references 1.15 times), and in that of 894237c, again with the same time points, it reached 3.31 (channel_power at ff_cold) and three runs passed three times, so the CPU budget is not held with margin and stands in signoff/pending (doc/notes/channel_bench_time.md):
 
 | Bench | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
