@@ -1,12 +1,12 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all cosim tone vce bias_sag channel layout pictures test tt signoff clean crossed logic reset flow plots tables
+.PHONY: all cosim tile_cosim tone vce bias_sag channel tile layout pictures test tt signoff clean crossed logic reset flow plots tables
 
 PYTHON_EXE ?= python3
 LAYOUT_CELLS := diff_buffer gilbert
 
-all: cosim tone vce bias_sag channel layout
+all: cosim tile_cosim tone vce bias_sag channel tile layout
 
 # logic for d_cosim
 # vlnggen names its library after the first source ending in .v, so the sources are linked under that name
@@ -19,6 +19,18 @@ $(BUILD)/cosim/element_control_cosim.so: rtl/element_control_cosim.sv rtl/elemen
 	ln -s ../../rtl/element_control.sv $(BUILD)/cosim/element_control.v
 	cd $(BUILD)/cosim && ngspice vlnggen element_control_cosim.v element_control.v > vlnggen.log 2>&1
 	test -f $@ || { cat $(BUILD)/cosim/vlnggen.log; exit 1; }
+
+# the tile's logic for d_cosim, in its own folder because the cosim target deletes build/cosim
+tile_cosim: $(BUILD)/tile_cosim/tile_control_cosim.so
+
+$(BUILD)/tile_cosim/tile_control_cosim.so: rtl/tile_control_cosim.sv rtl/tile_control.sv rtl/element_control.sv
+	rm -rf $(BUILD)/tile_cosim
+	mkdir -p $(BUILD)/tile_cosim
+	ln -s ../../rtl/tile_control_cosim.sv $(BUILD)/tile_cosim/tile_control_cosim.v
+	ln -s ../../rtl/tile_control.sv $(BUILD)/tile_cosim/tile_control.v
+	ln -s ../../rtl/element_control.sv $(BUILD)/tile_cosim/element_control.v
+	cd $(BUILD)/tile_cosim && ngspice vlnggen tile_control_cosim.v tile_control.v element_control.v > vlnggen.log 2>&1
+	test -f $@ || { cat $(BUILD)/tile_cosim/vlnggen.log; exit 1; }
 
 # gated 110 ghz tone for the write bench
 tone: $(BUILD)/write/tone.inc $(BUILD)/write/step_tone.inc
@@ -65,8 +77,17 @@ $(BUILD)/channel_supply/saves.inc: benches/harness/bias_columns.py benches/chann
 	mkdir -p $(BUILD)/channel_supply
 	$(PYTHON) benches/harness/bias_columns.py --plan channel --saves $@ --script $(BUILD)/channel_supply/write.ngs benches/channel/channel_supply.sp cells/*.spice
 
+# the tile's write bench: control words and the gated tone
+tile: $(BUILD)/tile_write/stimulus.inc
+
+$(BUILD)/tile_write/stimulus.inc: benches/harness/tile_stimulus.py measure/tile.py measure/element.py measure/write.py
+	mkdir -p $(BUILD)/tile_write
+	$(PYTHON) benches/harness/tile_stimulus.py > $@.tmp
+	mv $@.tmp $@
+
 # drawn core, from the kit's pcells
-layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds) $(BUILD)/layout/leads.json $(BUILD)/layout/driver_leads.json
+layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds) $(BUILD)/layout/leads.json $(BUILD)/layout/driver_leads.json \
+	$(BUILD)/layout/tile_grid.json
 
 $(BUILD)/layout/%.gds: layout/%.py layout/kit.py measure/netlist.py cells/%.spice
 	mkdir -p $(BUILD)/layout
@@ -79,6 +100,10 @@ $(BUILD)/layout/leads.json: layout/placement.py measure/netlist.py cells/element
 # the driver's inductors beside its stages, and their leads
 $(BUILD)/layout/driver_leads.json: layout/driver_floorplan.py layout/placement.py measure/netlist.py cells/driver.spice
 	$(PYTHON) layout/driver_floorplan.py $(BUILD)/layout
+
+# the tile's channels, pads and supply grid, and the grid's wiring
+$(BUILD)/layout/tile_grid.json: layout/tile_floorplan.py layout/placement.py measure/netlist.py
+	$(PYTHON) layout/tile_floorplan.py $(BUILD)/layout
 
 # pictures of the drawn cells for the documents, committed
 pictures: layout

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""Print each channel transient's cost against the element's vce bench at the same corner in the same run.
+"""Print each channel and tile transient's cost against an element bench at the same corner in the same run.
 
 The plan budgets every transient of the channel (channel_power, channel_vce) at three times the
-element's vce bench at the same corner, by accepted time points and by CPU time, because machines
-of this kind differ by more than two times in speed. Both come from the ngspice logs, which report
-them with rusage (Transient timepoints, Transient analysis time). The element's run is its vce
-bench at nominal iref. Exits 1 when a log can't be read; a ratio over budget is printed as such.
+element's vce bench at the same corner, and the tile's write at five times the element's write,
+by accepted time points and by CPU time, because machines of this kind differ by more than two
+times in speed. Both come from the ngspice logs, which report them with rusage (Transient
+timepoints, Transient analysis time). The element's vce run is the one at nominal iref. Exits 1
+when a log can't be read; a ratio over budget is printed as such.
 """
 import argparse
 import sys
@@ -17,8 +18,9 @@ from doc.run_times import RunTimeError, split_run_name  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.ngspice_log import TRANSIENT_POINTS, TRANSIENT_TIME  # noqa: E402
 
-BUDGET = 3.0
-CHANNEL_TRANSIENTS = ("channel_power", "channel_vce")
+# (bench, the element's bench it is held to, budget)
+BUDGETS = (("channel_power", "vce", 3.0), ("channel_vce", "vce", 3.0), ("tile_write", "write", 5.0))
+NOMINAL = ("", "iref_scale=1", "iref_scale=1.0")
 
 
 def cost(log):
@@ -49,20 +51,21 @@ def runs(spec, bench):
 
 
 def budget_rows(element_spec, channel_spec):
-    """Rows of (bench, corner, parameters, points, cpu, element points, element cpu, point ratio, cpu ratio)."""
-    element = {}
-    for corner, parameters, log in runs(element_spec, "vce"):
-        if parameters in ("", "iref_scale=1", "iref_scale=1.0"):
-            element[corner] = cost(log)
+    """Rows of (bench, corner, parameters, points, cpu, element bench, element points, element cpu,
+    point ratio, cpu ratio, budget)."""
     rows = []
-    for bench in CHANNEL_TRANSIENTS:
+    for bench, base_bench, budget in BUDGETS:
+        element = {}
+        for corner, parameters, log in runs(element_spec, base_bench):
+            if parameters in NOMINAL:
+                element[corner] = cost(log)
         for corner, parameters, log in runs(channel_spec, bench):
             if corner not in element:
-                raise MeasureError(f"the element's vce bench has no nominal run at {corner}")
+                raise MeasureError(f"the element's {base_bench} bench has no nominal run at {corner}")
             points, cpu = cost(log)
             base_points, base_cpu = element[corner]
-            rows.append((bench, corner, parameters, points, cpu, base_points, base_cpu,
-                         points / base_points, cpu / base_cpu))
+            rows.append((bench, corner, parameters, points, cpu, base_bench, base_points, base_cpu,
+                         points / base_points, cpu / base_cpu, budget))
     return rows
 
 
@@ -76,16 +79,17 @@ def main():
     except (MeasureError, RunTimeError, OSError, ValueError) as error:
         print(f"bench_budget: {error}", file=sys.stderr)
         sys.exit(1)
-    print("| Bench | Corner | Parameters | Time points | CPU (s) | Element vce points | Element vce CPU (s) "
-          "| Points ratio | CPU ratio |")
-    print("|---|---|---|---|---|---|---|---|---|")
+    print("| Bench | Corner | Parameters | Time points | CPU (s) | Element bench | Its points | Its CPU (s) "
+          "| Points ratio | CPU ratio | Budget |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|")
     over = 0
-    for bench, corner, parameters, points, cpu, base_points, base_cpu, point_ratio, cpu_ratio in rows:
-        mark = "" if max(point_ratio, cpu_ratio) <= BUDGET else " over"
+    for (bench, corner, parameters, points, cpu, base_bench, base_points, base_cpu,
+         point_ratio, cpu_ratio, budget) in rows:
+        mark = "" if max(point_ratio, cpu_ratio) <= budget else " over"
         over += bool(mark)
-        print(f"| {bench} | {corner} | {parameters} | {points} | {cpu:.1f} | {base_points} | {base_cpu:.1f} "
-              f"| {point_ratio:.2f} | {cpu_ratio:.2f}{mark} |")
-    print(f"\n{over} of {len(rows)} channel transient runs over {BUDGET:g} times the element's vce bench")
+        print(f"| {bench} | {corner} | {parameters} | {points} | {cpu:.1f} | {base_bench} | {base_points} "
+              f"| {base_cpu:.1f} | {point_ratio:.2f} | {cpu_ratio:.2f}{mark} | {budget:g} |")
+    print(f"\n{over} of {len(rows)} channel and tile transient runs over their budgets")
 
 
 if __name__ == "__main__":

@@ -23,11 +23,16 @@ def test_each_channel_transient_against_the_elements_nominal_vce_run(tmp_path):
     log(element / "vce" / "tt_iref_scale_1.15_temp_85_vdd_2.625", (90000, 500.0))
     log(channel / "channel_power" / "tt", (10000, 30.0), (12000, 40.0))
     log(channel / "channel_vce" / "tt_iref_scale_0.85_temp_85_vdd_2.625", (70000, 100.0))
+    log(element / "write" / "tt", (30000, 40.0))
+    log(channel / "tile_write" / "tt", (15000, 180.0))
     rows = bench_budget.budget_rows(element, channel)
-    assert [(row[0], row[2]) for row in rows] == [("channel_power", ""), ("channel_vce", "iref_scale=0.85")]
+    assert [(row[0], row[2]) for row in rows] == [("channel_power", ""), ("channel_vce", "iref_scale=0.85"),
+                                                  ("tile_write", "")]
     assert rows[0][3:5] == (22000, pytest.approx(70.0))
-    assert rows[0][7:] == (pytest.approx(1.1), pytest.approx(1.4))
-    assert rows[1][7] == pytest.approx(3.5)
+    assert rows[0][8:] == (pytest.approx(1.1), pytest.approx(1.4), 3.0)
+    assert rows[1][8] == pytest.approx(3.5)
+    assert rows[2][5] == "write"
+    assert rows[2][8:] == (pytest.approx(0.5), pytest.approx(4.5), 5.0)
 
 
 def test_a_log_without_counts_fails(tmp_path):

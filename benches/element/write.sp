@@ -25,6 +25,6 @@ set numdgt=17
 save v(tone_emf) v(out_p) v(out_n) v(clk) v(xdut.sel_p) v(xdut.sel_n) v(xdut.sw_p) v(xdut.sw_n)
 tran 0.3p 169n 0 100p
 wrdata write_wave.txt v(tone_emf) v(out_p,out_n) v(clk) v(xdut.sel_p,xdut.sel_n) v(xdut.sw_p,xdut.sw_n)
-rusage traniter trantime
+rusage traniter trantime tranpoints
 .endc
 .end
