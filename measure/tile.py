@@ -22,8 +22,8 @@ FIRST_EDGE_NS = 5
 
 # the write bench's words, one a rising edge: (edge, kind, channel, state); every word enables.
 # the control takes its first word on the third edge after reset. one broadcast enables all four
-# in state 0, single writes fill the shadows, and a write to the other tile comes last; update
-# takes the shadows on the edges in UPDATES
+# in state 0, single writes fill the shadows, and a write to channel 0 of another tile comes
+# last; update takes the shadows on the edges in UPDATES
 WRITES = [
     (45, "broadcast", None, 0),
     (65, "single", 0, 1),
@@ -35,15 +35,29 @@ WRITES = [
     (185, "single", 3, 0),
     (205, "foreign", 0, 3),
 ]
-UPDATES = [65, 145, 205, 225]
+UPDATES = [65, 145, 225]
 
-# the updates read with the tone on: all four switch; three switch while channel 0 holds,
-# at the rated carrier; nothing moves, after the write to the other tile
-READ_UPDATES = {145: "nominal", 205: "rated", 225: "nominal"}
+# the updates read: all four switch; then three switch while channel 0 holds, after the write
+# to channel 0 of another tile
+READ_UPDATES = [145, 225]
 VICTIM = 0
-COUPLING_UPDATE = 205
+COUPLING_UPDATE = 225
 BAD_WRITE_UPDATE = 225
-STOP_NS = 226.8
+STOP_NS = 231.2
+
+# reads of every channel's phase, each over two carrier periods: (update, name) -> (edge, offset
+# in ns from that edge's clock crossing, carrier). a saturated channel's phase still moves from a
+# burst of the tone 1 ns after it, so every read starts at least 4 ns after the last burst ended,
+# and all are at the rated carrier, so that an update's settled phase is the next update's phase
+# before it
+READS = {
+    (145, "before"): (145, -4.0, "rated"),
+    (145, "settle"): (145, 1.0, "rated"),
+    (145, "settled"): (225, -4.0, "rated"),
+    (225, "before"): (225, -4.0, "rated"),
+    (225, "settle"): (225, 1.0, "rated"),
+    (225, "settled"): (225, 6.0, "rated"),
+}
 
 # carrier at each element's rf_in (dBm available from 50 ohm), and its loss from the tile input
 # through the splitter and a feed line at typical (the splitter bench's loss beyond division)
@@ -52,15 +66,11 @@ RATED_DBM = -15.0
 DIVISION_DB = 10 * math.log10(4)
 SPLIT_FEED_LOSS_DB = 1.61
 
-# reads around each update edge: before it, 1 ns after (settling), and settled
-BEFORE = 0.2 * NS
-SETTLE_AT = 1.0 * NS
-SETTLED_AT = 1.6 * NS
-
-# tone gate: on from 0.4 ns before the edge to 1.7 ns after, with a 0.1 ns rise and 0.03 ns fall
-TONE_LEAD = 0.4 * NS
-TONE_TAIL = 1.7 * NS
-TONE_RISE = 0.1 * NS
+# tone gate around each read: the rise, the lead from the end of the rise to the read, the hold
+# after it, which covers the clock's 25 ps crossing delay and the two periods read, and the fall
+TONE_RISE = 0.05 * NS
+TONE_LEAD = 0.15 * NS
+TONE_HOLD = 0.05 * NS
 TONE_FALL = 0.03 * NS
 
 
@@ -108,12 +118,29 @@ def targets():
     return found
 
 
+def read_time(update, name):
+    """Nominal time (s) of a read, before the clock's crossing delay."""
+    edge, offset, _ = READS[update, name]
+    return (edge + offset) * NS
+
+
 def tone_windows():
-    """(start, stop, level) of each tone window in s, level 1 at the nominal carrier."""
-    windows = []
-    for update, carrier in READ_UPDATES.items():
+    """(start, stop, level) of each tone window in s, level 1 at the nominal carrier.
+
+    Reads at one time share a window.
+    """
+    levels = {}
+    for (update, name), (_, _, carrier) in READS.items():
+        at = read_time(update, name)
         level = 10 ** ((RATED_DBM - NOMINAL_DBM) / 20) if carrier == "rated" else 1.0
-        windows.append((update * NS - TONE_LEAD, update * NS + TONE_TAIL, level))
+        if levels.setdefault(at, level) != level:
+            raise MeasureError(f"two reads at {at:.6g} s ask for different carriers")
+    windows = []
+    for at in sorted(levels):
+        start, stop = at - TONE_LEAD - TONE_RISE, at + TONE_HOLD + TONE_FALL
+        if windows and start <= windows[-1][1]:
+            raise MeasureError(f"the tone window of the read at {at:.6g} s overlaps the one before")
+        windows.append((start, stop, levels[at]))
     return windows
 
 
@@ -123,9 +150,10 @@ def source_dbm():
 
 
 def update_times(time, clock):
-    """50% crossing of the clock at each read update edge."""
+    """50% crossing of the clock at each edge that a read is timed from."""
     level = 0.5 * (clock.min() + clock.max())
-    return {update: crossing_time(time, clock, level, "rising", (update - 1) * NS) for update in READ_UPDATES}
+    edges = sorted({edge for edge, _, _ in READS.values()})
+    return {edge: crossing_time(time, clock, level, "rising", (edge - 1) * NS) for edge in edges}
 
 
 def write_report(time, tone, outputs, clock, cpu_s):
@@ -143,11 +171,9 @@ def write_report(time, tone, outputs, clock, cpu_s):
         return signal / base
 
     reads = {}
-    for update in READ_UPDATES:
-        load = edges[update]
+    for (update, name), (edge, offset, _) in READS.items():
         for channel in CHANNELS:
-            reads[update, channel] = {name: phasor(channel, load + offset) for name, offset in
-                                      (("before", -BEFORE), ("settle", SETTLE_AT), ("settled", SETTLED_AT))}
+            reads.setdefault((update, channel), {})[name] = phasor(channel, edges[edge] + offset * NS)
 
     def degrees(ratio):
         return float(np.degrees(np.angle(ratio)))
@@ -165,8 +191,7 @@ def write_report(time, tone, outputs, clock, cpu_s):
     total = len(targets())
 
     # settling of every channel 1 ns after each read update
-    settle = {(update, channel): abs(degrees(read["settle"] / read["settled"]))
-              for (update, channel), read in reads.items() if update != BAD_WRITE_UPDATE}
+    settle = {(update, channel): abs(degrees(read["settle"] / read["settled"])) for (update, channel), read in reads.items()}
     settle_error, (settle_update, settle_channel) = pick_worst(settle, "max")
 
     # the victim at the rated carrier while the other three switch
@@ -174,10 +199,8 @@ def write_report(time, tone, outputs, clock, cpu_s):
     coupling_phase = abs(degrees(victim["settled"] / victim["before"]))
     coupling_gain = abs(20 * math.log10(abs(victim["settled"]) / abs(victim["before"])))
 
-    # the update after the write to the other tile
-    foreign = {channel: max(abs(degrees(reads[BAD_WRITE_UPDATE, channel][name] / reads[BAD_WRITE_UPDATE, channel]["before"]))
-                            for name in ("settle", "settled")) for channel in CHANNELS}
-    foreign_change, foreign_channel = pick_worst(foreign, "max")
+    # the write to channel 0 of another tile, which must leave channel 0 where it was
+    bad_write_change = abs(degrees(victim["settled"] / victim["before"]))
 
     lines += [
         f"targets_ok = {total - len(missed)}",
@@ -186,11 +209,10 @@ def write_report(time, tone, outputs, clock, cpu_s):
         f"settle_error_deg = {settle_error:.4g}",
         f"coupling_rated_phase_deg = {coupling_phase:.4g}",
         f"coupling_rated_gain_db = {coupling_gain:.4g}",
-        f"bad_write_change_deg = {foreign_change:.4g}",
+        f"bad_write_change_deg = {bad_write_change:.4g}",
         f"accepted_points = {time.size}",
         f"cpu_s = {cpu_s:.4g}",
         f"settle_error_deg set by channel {settle_channel} at the update at {settle_update} ns",
-        f"bad_write_change_deg set by channel {foreign_channel}",
     ]
     lines += [f"missed: {miss}" for miss in missed]
     return lines

@@ -34,7 +34,9 @@ def test_schedule_moves_every_channel_through_two_states_and_holds_the_victim():
     moved = [(update, channel) for update, channel, _ in tile.targets()]
     assert (tile.COUPLING_UPDATE, tile.VICTIM) not in moved
     assert {channel for update, channel in moved if update == tile.COUPLING_UPDATE} == {1, 2, 3}
-    assert not [update for update, _ in moved if update == tile.BAD_WRITE_UPDATE]
+    foreign = [(channel, state) for _, kind, channel, state in tile.WRITES if kind == "foreign"]
+    assert foreign == [(tile.VICTIM, foreign[0][1])]
+    assert tile.expected_states()[tile.BAD_WRITE_UPDATE][tile.VICTIM] != foreign[0][1]
     assert [kind for _, kind, _, _ in tile.WRITES].count("broadcast") == 1
 
 
@@ -93,10 +95,20 @@ def test_stimulus_sets_the_tone_for_each_element_and_gates_it():
     gate = re.search(r"^vtone_gate tone_gate 0 pwl\((.*?)\)\n", text, re.MULTILINE | re.DOTALL).group(1)
     values = [float(word) for word in gate.replace("\n+", " ").split()]
     points = list(zip(values[0::2], values[1::2]))
-    for update, carrier in tile.READ_UPDATES.items():
+    for (update, name), (_, _, carrier) in tile.READS.items():
         expected = 10 ** ((tile.RATED_DBM - tile.NOMINAL_DBM) / 20) if carrier == "rated" else 1.0
-        assert level(points, update * NS) == pytest.approx(expected)
-        assert level(points, (update - 2) * NS) == 0
+        at = tile.read_time(update, name)
+        assert level(points, at) == pytest.approx(expected)
+        assert level(points, at + 0.04 * NS) == pytest.approx(expected)
+        assert level(points, at - 0.5 * NS) == 0 and level(points, at + 0.5 * NS) == 0
+
+
+def test_overlapping_reads_fail(monkeypatch):
+    reads = dict(tile.READS)
+    reads[145, "settle"] = (145, -3.9, "rated")
+    monkeypatch.setattr(tile, "READS", reads)
+    with pytest.raises(MeasureError, match="overlaps"):
+        tile.tone_windows()
 
 
 def wave(steps, moved_gain=None, late=None):
@@ -142,13 +154,20 @@ def test_a_channel_that_misses_its_write_is_counted_and_named():
     assert any(line.startswith("missed: channel 2 at the update at 145 ns") for line in lines)
 
 
-def test_late_settling_victim_gain_and_bad_write_show_in_their_figures():
+def test_late_settling_and_victim_gain_show_in_their_figures():
     steps = {(update, channel): step for update, channel, step in tile.targets()}
-    steps[tile.BAD_WRITE_UPDATE, 3] = 5.0
     found = figures(tile.write_report(*wave(steps, moved_gain=0.9, late=1.2 * NS), cpu_s=1.0))
     assert found["settle_error_deg"] == pytest.approx(180, abs=0.5)
     assert found["coupling_rated_gain_db"] == pytest.approx(-20 * math.log10(0.9), abs=0.01)
+    assert found["targets_missed"] == 0
+
+
+def test_a_bad_write_that_moves_a_channel_shows_its_change():
+    steps = {(update, channel): step for update, channel, step in tile.targets()}
+    steps[tile.BAD_WRITE_UPDATE, tile.VICTIM] = 5.0
+    found = figures(tile.write_report(*wave(steps), cpu_s=1.0))
     assert found["bad_write_change_deg"] == pytest.approx(5, abs=0.1)
+    assert found["coupling_rated_phase_deg"] == pytest.approx(5, abs=0.1)
 
 
 def test_element_reflection_from_the_input_wire():

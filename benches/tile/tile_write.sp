@@ -30,11 +30,14 @@ rload2_n ant_load2_n 0 50
 rload3_p ant_load3_p 0 50
 rload3_n ant_load3_n 0 50
 
-.options method=gear reltol=3e-4 klu
+* the tone comes in short bursts at the reads that measure/tile.py times, each at least 4 ns
+* after the last: a saturated channel read 0.9 ns after a burst is up to 6 degrees off its
+* phase after a long rest, and 4 ns after it within 0.3 degrees
+.options method=gear reltol=1e-3 klu
 .control
 set numdgt=17
 save v(tone_emf) v(clk) v(ant_load0_p) v(ant_load0_n) v(ant_load1_p) v(ant_load1_n) v(ant_load2_p) v(ant_load2_n) v(ant_load3_p) v(ant_load3_n)
-tran 0.5p 226.8n 0 100p
+tran 0.5p 231.2n 0 100p
 wrdata tile_write_wave.txt v(tone_emf) v(clk) v(ant_load0_p,ant_load0_n) v(ant_load1_p,ant_load1_n) v(ant_load2_p,ant_load2_n) v(ant_load3_p,ant_load3_n)
 rusage trantime tranpoints
 .endc
