@@ -15,6 +15,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from layout.feed_line import LayerError  # noqa: E402
+from layout.feed_line import read_stack as layer_stack  # noqa: E402
 from layout.placement import PlacementError, spice_value  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.netlist import read_subcircuits  # noqa: E402
@@ -129,21 +131,16 @@ def path_length(points):
 
 def read_stack(path=LAYER_TABLE):
     """Sheet resistances and the TopMetal1 to TopMetal2 gap from the kit's typical layer table."""
-    path = Path(path)
-    if not path.is_file():
-        raise FloorplanError(f"no layer table at {path}; set PDK_ROOT")
+    try:
+        layers = layer_stack(path)
+    except LayerError as error:
+        raise FloorplanError(str(error)) from error
     sheet = {}
     thickness = {}
-    for line in path.read_text().splitlines():
-        found = re.match(r"\s*(CONDUCTOR|DIELECTRIC)\s+(\w+)\s*\{([^}]*)\}", line)
-        if not found:
-            continue
-        fields = dict(re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)", found.group(3)))
-        if "THICKNESS" not in fields:
-            raise FloorplanError(f"{found.group(2)} has no thickness in {path}")
-        thickness.setdefault(found.group(2), float(fields["THICKNESS"]))
-        if found.group(1) == "CONDUCTOR" and "RPSQ" in fields:
-            sheet[found.group(2)] = float(fields["RPSQ"])
+    for kind, name, fields in layers:
+        thickness.setdefault(name, fields["THICKNESS"])
+        if kind == "CONDUCTOR" and "RPSQ" in fields:
+            sheet[name] = fields["RPSQ"]
     for layer in (VCC_LAYER, GND_LAYER, VDDD_LAYER):
         if layer not in sheet:
             raise FloorplanError(f"the layer table gives no sheet resistance for {layer}")
