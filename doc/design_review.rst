@@ -11,7 +11,7 @@ entered at the end of the table. The plan of the channel and tile was reviewed i
 before any of it was designed (T1 to T5).
 
 The last column names the test or run that covers each case. A run that exists now is named by
-its bench in ``signoff/orastep.toml``, or for the channel in ``signoff/orastep_tile.toml``; one
+its bench in ``signoff/orastep.toml``, or for the channel and tile in ``signoff/orastep_tile.toml``; one
 that comes with later work says so.
 
 .. list-table::
@@ -325,8 +325,11 @@ that comes with later work says so.
      - serious
      - The element's input reflection changes by 0.1 or less between any two states, because
        the selector switches after the buffers.
-     - The tile's rows (the element's reflection change and the coupling with three aggressors
-       switched together, at small signal and at the rated carrier) come with the tile, which
-       is not built yet and stands in ``signoff/pending``. ``channel_sparams`` already prints
-       reflection_change_max of one channel: 0.030 at worst (ff_cold) in the CI run of commit 717154a, against the 0.1
-       that the tile's row will hold.
+     - The tile's rows, every corner, in the CI run of commit 01aedac: ``tile_reflection_change``
+       (each element's input reflection between two of its states inside the tile, 105 to 115
+       GHz, 0.1 at most) 0.030 at worst (ff_cold); ``tile_coupling_phase`` and ``tile_coupling_gain`` (channel 0
+       at 110 GHz as the other three change state together, 16 patterns, small signal, 2 deg
+       and 0.3 dB) 0.086 deg and 0.007 dB at worst (ff_cold); ``tile_coupling_rated_phase`` and
+       ``tile_coupling_rated_gain`` (the same at the rated carrier, from the write bench's update
+       that moves three channels while channel 0 holds) 1.30 deg (ff_cold) and 0.042 dB (ss_hot) at worst; ``splitter_isolation``
+       23.6 dB at worst (ss_hot). All are met.

@@ -1,10 +1,21 @@
 # orastep
 
-orastep is the transmit channel of a 110 GHz point-to-point radio in IHP SG13G2, one channel per antenna: a 2-bit active phase-shifting element followed by a pseudo-differential driver amplifier into the antenna's 100 ohm differential feed. The element takes the distributed carrier from 50 ohm and gives it 0, 90, 180 or 270 degrees of phase; the driver lifts it to the antenna's level. Both run from 2.5 V (2.375 to 2.625 V) over 0 to 85 C, share one enable, and each has its own reference current. A small SystemVerilog block loads the element's phase word and enable from a 50 MHz control bus.
+orastep is the transmit front of a 110 GHz point-to-point radio in IHP SG13G2: a 2 x 2 tile of channels at the 1.36 mm half-wave pitch, each channel a 2-bit active phase-shifting element followed by a pseudo-differential driver amplifier into one antenna's 100 ohm differential feed. A 1:4 lumped Wilkinson splitter at the tile's centre takes the carrier from 50 ohm and feeds each element through a 1 mm microstrip; the element gives it 0, 90, 180 or 270 degrees of phase, and the driver lifts it to the antenna's level. Everything runs from 2.5 V (2.375 to 2.625 V) over 0 to 85 C; element and driver share one enable, and each has its own reference current. A small SystemVerilog block loads each channel's phase word and enable from a 50 MHz control bus into a shadow register and switches all four channels on one clock edge.
 
-The circuits are hand-written SPICE on the kit's npn13G2, rsil, rppd and cap_cmim, with lumped inductors and a lumped balun (Q of 15 at 110 GHz), because the kit has no inductor model. The element's differential buffer and Gilbert cell are drawn in KLayout from the kit's PCells, and every row of the element and of the channel is simulated with those two cells extracted. The driver is first-cut transistors, with its inductors' footprints and leads from a floorplan. A four-channel tile (a carrier splitter, four channels and a tile control that switches all four on one clock edge) is the specification's later work and is not built yet (signoff/pending).
+The circuits are hand-written SPICE on the kit's npn13G2, rsil, rppd and cap_cmim, with lumped inductors and a lumped balun (Q of 15 at 110 GHz), because the kit has no inductor model. The element's differential buffer and Gilbert cell are drawn in KLayout from the kit's PCells, and every row of the element and of the channel is simulated with those two cells extracted. The driver is first-cut transistors, with its inductors' footprints and leads from a floorplan, and the tile's supply grid and bonds come from a floorplan of the tile.
 
 ## Block diagram
+
+The tile:
+
+```
+                      +--> 1 mm line --> channel 0 --> ant0_p, ant0_n
+tile_in --> 1:4       +--> 1 mm line --> channel 1 --> ant1_p, ant1_n        100 ohm differential each
+ 50 ohm     splitter -+--> 1 mm line --> channel 2 --> ant2_p, ant2_n
+                      +--> 1 mm line --> channel 3 --> ant3_p, ant3_n
+clk rst_n strobe addr data broadcast update tile_id --> tile_control --> kit cells --> sel_q, invert, enable_n of each channel
+vcc, vddd pins --> bonds, supply grid --> each channel;  iref0..3, iref_drv0..3 --> each channel's bias masters
+```
 
 The channel:
 
@@ -31,7 +42,7 @@ State k gives an insertion phase k x 90 degrees ahead of state 0. Bit 0 of the p
 
 ### Element
 
-The table is spec/table.md of `signoff run signoff/orastep.toml` as .ci/run ran it on a clean clone of commit 717154a on 2026-12-20 (signoff 1.6c), with an empty HOME and a read-only copy of the locked limits beside it. The whole .ci/run, the channel's configuration included, took 16 min 5 s on 8 cores and 103 CPU-minutes; the element's runs took 2,469 s of them and the channel's 3,597 s. The same .ci/run on a clean clone of commit f233888, after notes and attempt records were added, gave identical tables in 11 min 48 s and 76.7 CPU-minutes. Its last line for the element was SIGNOFF OPEN: the one row that failed, input compression, is on the pending list as out of reach. The table is identical to that of the run of commit fe1dc0d, from which the datasheet, doc/datasheet.md, takes its sources, curves, model, logic and simulation times. Every figure of the element comes from the schematic with the differential buffer and the Gilbert cell extracted from their layouts (capacitance only), the load inductors' leads from the placement, and estimated wire loads elsewhere. The model row compares the model with the same netlist, and the logic rows come from the RTL and the routed control block. The rows after the stretch rows are the project's own, taken from the design reviews.
+The table is spec/table.md of `signoff run signoff/orastep.toml` as .ci/run ran it on a clean clone of commit 717154a on 2026-12-20 (signoff 1.6c), with an empty HOME and a read-only copy of the locked limits beside it. The whole .ci/run, the channel's configuration included, took 16 min 5 s on 8 cores and 103 CPU-minutes; the element's runs took 2,469 s of them and the channel's 3,597 s. The same .ci/run on a clean clone of commit f233888, after notes and attempt records were added, gave identical tables in 11 min 48 s and 76.7 CPU-minutes, and on a clean clone of commit 01aedac, with the tile built, the element's and the channel's tables were identical again; that whole run took 14 min 47 s and 92 CPU-minutes, of which the element's runs took 1,639 s and the channel's and the tile's 3,766 s. Its last line for the element was SIGNOFF OPEN: the one row that failed, input compression, is on the pending list as out of reach. The table is identical to that of the run of commit fe1dc0d, from which the datasheet, doc/datasheet.md, takes its sources, curves, model, logic and simulation times. Every figure of the element comes from the schematic with the differential buffer and the Gilbert cell extracted from their layouts (capacitance only), the load inductors' leads from the placement, and estimated wire loads elsewhere. The model row compares the model with the same netlist, and the logic rows come from the RTL and the routed control block. The rows after the stretch rows are the project's own, taken from the design reviews.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -114,6 +125,38 @@ Each of the channel's transients took at most 1.60 times the time points and 2.8
 | channel_vce, worst reference, CPU against it | 2.39 | 1.74 | 1.59 | 2.42 | 2.79 |
 | channel_vce, worst reference, time points against it | 1.42 | 1.21 | 1.21 | 1.60 | 1.60 |
 
+### Tile
+
+The tile's rows are in the same configuration and the same table, the project's own rows from the plan's budget table, each at every corner unless it names one; this table is their part of spec/table.md from the clean-clone CI run of commit 01aedac on 2026-12-20, whose time the element's results give. All of them are met. The splitter's rows come from the splitter and its four feed lines alone (LTRA, 50 ohm ends); the input match, reflection change and small-signal coupling from 16 patterns of the tile (channel 0 in each state against the other three in each state, together); the function, settling and rated-carrier coupling from the write bench, which runs the tile control in d_cosim; and the power and die supply from a 40 ns run with every channel enabled. The feed lines are LTRA in the small-signal benches and twenty RLC sections in the transients (the note on the feed line).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Channel and state pairs of the write bench that miss their expected step by more than 15 deg | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Channel and state pairs of the write bench that miss their expected step by more than 15 deg, every corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Phase error of the worst channel 1 ns after an update edge | at most 10 | 8.786 | deg | ff_cold | 2.714 | 8.786 | met on the schematic |
+| Isolation between splitter outputs behind the feed lines, 105 to 115 GHz, worst pair | at least 20 | 23.585 | dB | ss_hot | 23.585 | 27.584 | met on the schematic |
+| Spread of the four outputs' transmission at 110 GHz, splitter and feed lines | at most 0.3 | 0 | dB | tt | 0 | 0 | met on the schematic |
+| Spread of the four outputs' phase at 110 GHz, splitter and feed lines | at most 2 | 0 | deg | tt | 0 | 0 | met on the schematic |
+| Tile input reflection, 105 to 115 GHz, every state pattern of the bench | at most -10 | -10.34 | dB | ss_hot | -13.23 | -10.34 | met on the schematic |
+| Change of an element's input reflection between two of its states inside the tile, 105 to 115 GHz | at most 0.1 | 0.02984 |  | ff_cold | 0.01121 | 0.02984 | met on the schematic |
+| Phase change of channel 0 at 110 GHz as the other three change state together, small signal | at most 2 | 0.08578 | deg | ff_cold | 0.01231 | 0.08578 | met on the schematic |
+| Gain change of channel 0 at 110 GHz as the other three change state together, small signal | at most 0.3 | 0.006886 | dB | ff_cold | 0.002277 | 0.006886 | met on the schematic |
+| Phase change of channel 0 at the rated carrier as the other three change state on one update | at most 2 | 1.296 | deg | ff_cold | 0.1432 | 1.296 | met on the schematic |
+| Gain change of channel 0 at the rated carrier as the other three change state on one update | at most 0.3 | 0.04202 | dB | ss_hot | 0.001995 | 0.04202 | met on the schematic |
+| Tile supply power, every channel enabled, every reference included | at most 1200 | 1188.1 | mW | tt | 1188.1 | 1188.1 | met on the schematic |
+| Lowest vcc at any channel's bias cells, every channel enabled, through the tile's bonds and grid (budgeted at ss_hot, 2.375 V pin) | at least 2.3 | 2.3493 | V | ss_cold | 2.3493 | 2.5957 | met on the schematic |
+
+The write bench (doc/notes/tile_write.md) enables all four channels with one broadcast, fills the shadows with single writes, and reads two updates at the rated carrier: one that moves all four channels (to states 1, 2, 3 and 1) and one that moves channels 1 to 3 to state 0 while channel 0 holds, after a write to channel 0 of another tile. Every one of the 7 channel and state pairs reached its step at every corner, within 9.2 degrees at worst (channel 2 at ff_cold, 99.2 degrees for a 90 degree step) against the 15 degrees that a target allows, and channel 0's change across the second update, which is also the change that the write to the other tile causes, was 1.30 degrees at worst (ff_cold). The rated-carrier figures read channel 0 at its antenna against the tone at the tile input; the tone's source is set for -15 dBm available at each element after the splitter's and the feed line's 1.61 dB beyond division at tt.
+
+The write bench costs about 0.6 times the time points of the element's write bench at the same corner, but 4.75 to 6.50 times its CPU time, against the plan's five times (a tile time point costs about ten times an element's), so its CPU budget stands in signoff/pending as tile_bench_time:
+
+| tile_write against the element's write bench | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| CPU time | 6.21 | 6.50 | 4.75 | 5.90 | 5.98 |
+| Time points | 0.58 | 0.60 | 0.51 | 0.59 | 0.59 |
+
+The tile's benches ran for 1,273 s in that run by doc/run_times.py, which takes each run's wall time for its CPU time (tile_write 982 s, tile_sparams 250 s, tile_power 39 s, splitter 2 s), about 23% of CI's 92 CPU-minutes.
+
 ## Model
 
 model/ gives the gain error, phase error and noise figure of each state from 105 to 115 GHz as a cascade of complex block gains: the RC-CR split at the buffer bases, the selector's selected and leaking paths, the balun's two secondary ends, the differential buffer's mixed-mode gains and the Gilbert cell's gains in each polarity, with the noise by Friis from each block's own devices. The model bench simulates the four block decks in model/decks at the corner, each of which instantiates the element's own parts from cells/element.spice (its grid, bias, front, balun network and stages) and copies none of its netlist, builds the model, simulates the element's four states with the same netlist, and prints the gap between the two RMS phase errors at 110 GHz. In the run above the gap is 0.047 degrees at worst (ff_cold) against the 2 degree limit.
@@ -174,6 +217,37 @@ Each inductor of the driver has its lead from a floorplan: layout/driver_floorpl
 | vddd | supply | 1.2 V | logic supply, as the element's |
 | gnd | supply | 0 V | ground |
 
+## Tile
+
+cells/tile.spice places four channels in the quadrants of a 2720 um square at the 1.36 mm half-wave pitch (channel 0 top left, 1 top right, 2 bottom left, 3 bottom right), with the splitter at the centre and each antenna pair on the tile's top or bottom edge. layout/tile_floorplan.py is the floorplan: it places the channels, the pads and the supply straps, and writes the grid's values to build/layout/tile_grid.json, which tests/test_tile_floorplan.py holds tile.spice to.
+
+The splitter, cells/splitter.spice, is a two-level tree of lumped Wilkinson dividers. Each arm is a CLC pi of the lumped inductor (Q of 15) between two cap_cmim, each divider's outputs are joined by a 100 ohm rppd, and every coil has its 10 um leads; the coils (84 pH at the first level, 77.3 pH at the second, before their leads) and the mim were tuned together with the leads and the 53 um links between the levels, so that the isolation null sits near 110 GHz (doc/notes/splitter.md). The four paths are mirror images. Each output feeds its element through a 1 mm feed line, cells/feed_line.spice: a TopMetal2 microstrip 17.5 um wide over a Metal1 plane, 49.75 ohm and 0.53 dB/mm from the kit's layer table (layout/feed_line.py), modelled as ngspice's lossy line LTRA. The transient benches take the same line as twenty RLC sections (cells/feed_line_transient.spice), because LTRA stopped the tile's transients; the sections read within 0.003 dB and 0.37 degrees of it at 110 GHz (doc/notes/feed_line.md).
+
+The supply comes in through eight vcc and eight gnd bond wires on the tile's side edges, two of each beside each channel, and a TopMetal2 strap over a TopMetal1 ground strap to each channel. All bonds and each channel's ground strap are carried in the vcc path (50 mohm and 125 pH for the bonds, 35.8 mohm and 6.1 pH a branch), and 294 pF of MIM, damped by 0.8 ohm in all, sits on the hub so that the bonds cannot ring with the channels' own decoupling. With every channel enabled, the die supply at the channels read 2.349 V at worst (ss_cold) and 2.352 V at ss_hot from the 2.375 V pin in the CI run of commit 01aedac, against the 2.30 V that the bias cells are built to hold (case C5 of the design review).
+
+tile_control (rtl/tile_control.sv) holds four element_control instances, unchanged, as the channels' shadow registers, channel c strapped to the address {tile_id, c}, and a working register a channel that drives the kit cells. A write with broadcast high presents each instance its own channel number in place of addr[1:0], so it loads all four shadows when addr[3:2] equals tile_id and nothing otherwise. A rising clock edge with update high copies every shadow into its working register, so all four channels change state on one edge; with update held high a write reaches its channel one clock later than in the element alone. rst_n clears both registers, so every channel starts disabled. A write with strobe low, a write or broadcast to another tile's address, and an update with no write since the last one change nothing. For ngspice, tile_control_cosim.sv gives it one 14-bit input vector and one 12-bit output vector (doc/notes/tile_control.md).
+
+| Port | Direction | Domain | Description |
+|---|---|---|---|
+| tile_in | in | RF, 50 ohm | carrier input of the splitter |
+| ant0_p .. ant3_n | out | RF, 100 ohm differential each | antenna feeds of channels 0 to 3 |
+| sel_q0 .. sel_q3, invert0 .. invert3, enable_n0 .. enable_n3 | in | 1.2 V logic | each channel's control, from tile_control through the kit cells |
+| iref0 .. iref3, iref_drv0 .. iref_drv3 | in | analog | each channel's element and driver reference, as the channel's |
+| vcc | supply | 2.5 V | package pin of the analog supply; the bonds and grid are inside |
+| vddd | supply | 1.2 V | package pin of the logic supply |
+| gnd | supply | 0 V | the die's ground, the reference of the RF ports |
+
+| tile_control port | Width | Direction | Meaning |
+|---|---|---|---|
+| clk, rst_n, strobe | 1 each | in | as element_control |
+| addr | 4 | in | {tile, channel} |
+| data | 3 | in | {enable, phase[1:0]} |
+| tile_id | 2 | in | strap, addr[3:2] of this tile's channels |
+| broadcast | 1 | in | the write loads every channel of the tile |
+| update | 1 | in | the working registers take their shadows on this edge |
+| phase0 .. phase3 | 2 each | out | bit 0 is sel_q, bit 1 is invert |
+| enable0 .. enable3 | 1 each | out | bias enable, inverted by a kit cell into enable_n |
+
 ## Drawn core
 
 Each cell is drawn by one script in layout/ (`make layout`), which reads every device size from the cell's schematic, so a resize needs no edit of the script. The GDS is built, never committed. The Gilbert cell stands on the differential buffer: the buffer's outputs leave its top edge and the Gilbert cell's inputs its bottom edge, both on TopMetal1 at 21.5 um either side of the axis, so the interstage route is 1.22 um a side and element.spice gives it 0.12 fF. Every RF strap is drawn wide, stacked or short enough that its resistance, from the kit's typical sheet and via resistances, is under a tenth of the resistance in series with it. Each script writes its port positions and its strap resistances next to the GDS, and tests/test_layout.py holds the interstage load of element.spice and every strap's tenth to those reports. Each cell has its own configuration of kind analog, which checks DRC with the kit's KLayout deck and LVS against the schematic, extracts the wiring capacitance, and simulates the element's S-parameters with that cell extracted and the other blocks as schematics.
@@ -198,16 +272,16 @@ The sizes, wiring capacitance, DRC and LVS come from `signoff run signoff/oraste
 
 | Folder | Contents |
 |---|---|
-| cells/ | one hand-written subcircuit a block, element.spice, the level above the element's blocks, driver.spice, the driver amplifier, and channel.spice, the element and the driver with the DC blocks and wires between them |
-| layout/ | the drawing scripts of the differential buffer and the Gilbert cell, the placement of one on the other with the element's load inductors, and the floorplan of the driver's inductors |
-| rtl/ | the control logic and its d_cosim wrapper |
+| cells/ | one hand-written subcircuit a block, element.spice, the level above the element's blocks, driver.spice, the driver amplifier, channel.spice, the element and the driver with the DC blocks and wires between them, splitter.spice and feed_line.spice (with its transient view, feed_line_transient.spice), and tile.spice, the splitter, feed lines, four channels and the supply grid |
+| layout/ | the drawing scripts of the differential buffer and the Gilbert cell, the placement of one on the other with the element's load inductors, the floorplan of the driver's inductors, the tile's floorplan and the feed line's computation from the kit's layer table |
+| rtl/ | the element's and the tile's control logic and their d_cosim wrappers |
 | tb/ | the self-checking logic testbench (Verilator), the reset test (Icarus) and their run scripts |
 | flow/ | the OpenROAD flow of the control block: configuration, constraints and run script |
 | model/ | the element's model, its block decks and the model bench |
-| benches/ | ngspice decks by design under test: harness/ (supplies, sources, loads, control drive, and the generators of the tone and the vce device list; it instantiates no design), element/ (the element's decks and their post scripts), channel/ (the channel's and the driver's decks and their post scripts) and blocks/ (block benches) |
-| measure/ | measurement code: S-parameter files, mixed mode, Rollett K, I/Q demodulation, and the figures of every element and channel bench |
+| benches/ | ngspice decks by design under test: harness/ (supplies, sources, loads, control drive, and the generators of the tone and the vce device list; it instantiates no design), element/ (the element's decks and their post scripts), channel/ (the channel's and the driver's decks and their post scripts), tile/ (the splitter's and the tile's decks and their post scripts) and blocks/ (block benches) |
+| measure/ | measurement code: S-parameter files, mixed mode, Rollett K, I/Q demodulation, and the figures of every element, channel and tile bench, with the tile's write schedule |
 | tests/ | tests of the measurement code, with the inputs that the project writes in tests/cases/, and the planted faults in tests/faults/ |
-| signoff/ | the four sign-off configurations (the element, its two drawn cells, and the channel with its own rows), the locked limits and the pending list |
+| signoff/ | the four sign-off configurations (the element, its two drawn cells, and the channel and tile with their own rows), the locked limits and the pending list |
 | doc/ | the datasheet and its plots, the scripts that draw them and the run-time tables from a sign-off run, the design review table and the design notes |
 
 ## Use
@@ -222,7 +296,7 @@ Run the tests (this is the command that CI runs):
 
     make test
 
-`make all` builds the Verilator library for d_cosim, the generated bench inputs (the gated tone, the device lists of the element's and the channel's vce and bias benches), the GDS of the drawn cells and the leads of the element's and the driver's inductors, and `make signoff` runs the whole sign-off of every configuration. CI (.ci/run) installs the packages, checks that every tool is installed, builds from source, runs `make test`, prints signoff/pending and runs `signoff run` whole on signoff/orastep.toml, signoff/orastep_diff_buffer.toml, signoff/orastep_gilbert.toml and signoff/orastep_tile.toml, and last prints each channel transient's time points and CPU time against the element's vce bench at the same corner (doc/bench_budget.py).
+`make all` builds the Verilator libraries for d_cosim of the element's and the tile's control, the generated bench inputs (the gated tones, the device lists of the element's and the channel's vce and bias benches, the tile write's control words), the GDS of the drawn cells, the leads of the element's and the driver's inductors and the tile's grid, and `make signoff` runs the whole sign-off of every configuration. CI (.ci/run) installs the packages, checks that every tool is installed, builds from source, runs `make test`, prints signoff/pending and runs `signoff run` whole on signoff/orastep.toml, signoff/orastep_diff_buffer.toml, signoff/orastep_gilbert.toml and signoff/orastep_tile.toml, and last prints each channel transient's time points and CPU time against the element's vce bench, and the tile write's against the element's write bench, at the same corner (doc/bench_budget.py).
 
 `make logic`, `make reset` and `make flow` run the control block's testbench, reset test and flow into build/. `make plots RUN_NAME="..."` draws the datasheet's plots from the sign-off run in build/signoff/orastep (or RUN=folder), and `make tables` prints its tables of characteristics and run times.
 
