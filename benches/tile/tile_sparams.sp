@@ -29,6 +29,9 @@ vport_2n ant_load2_n 0 dc 0 ac 0 portnum 7 z0 50
 vport_3p ant_load3_p 0 dc 0 ac 0 portnum 8 z0 50
 vport_3n ant_load3_n 0 dc 0 ac 0 portnum 9 z0 50
 
+* only port 1 drives, so each ac run gives the first column of the nine-port's s-matrix, which
+* holds every figure, and the voltages on each side of each element's input wire, whose current
+* gives the element's own reflection; an sp run would add a second operating point a pattern
 .options klu
 .control
 set numdgt=12
