@@ -5,9 +5,12 @@ import numpy as np
 from measure import MeasureError
 from measure.demod import crossing_time, tone_phasor
 from measure.element import CARRIER_HZ, STATE_STEP_DEG
+from measure.files import read_complex_wrdata
 from measure.sparams import wrap_degrees
+from measure.vce import RATED_DBM
 from measure.worst import pick_worst
 from measure.write import STATE_TOLERANCE_DEG
+from measure.write import TONE_DBM as NOMINAL_DBM
 
 NS = 1e-9
 CHANNELS = (0, 1, 2, 3)
@@ -59,10 +62,9 @@ READS = {
     (225, "settled"): (225, 6.0, "rated"),
 }
 
-# carrier at each element's rf_in (dBm available from 50 ohm), and its loss from the tile input
-# through the splitter and a feed line at typical (the splitter bench's loss beyond division)
-NOMINAL_DBM = -25.0
-RATED_DBM = -15.0
+# the element's nominal and rated carrier are stated at each element's rf_in, so the source makes
+# up the loss from the tile input through the splitter and a feed line at typical (the splitter
+# bench's loss beyond division)
 DIVISION_DB = 10 * math.log10(4)
 SPLIT_FEED_LOSS_DB = 1.61
 
@@ -199,8 +201,9 @@ def write_report(time, tone, outputs, clock, cpu_s):
     coupling_phase = abs(degrees(victim["settled"] / victim["before"]))
     coupling_gain = abs(20 * math.log10(abs(victim["settled"]) / abs(victim["before"])))
 
-    # the write to channel 0 of another tile, which must leave channel 0 where it was
-    bad_write_change = abs(degrees(victim["settled"] / victim["before"]))
+    # the write to channel 0 of another tile comes before the same update, so channel 0's change
+    # there is also the change that the bad write causes
+    bad_write_change = coupling_phase
 
     lines += [
         f"targets_ok = {total - len(missed)}",
@@ -246,8 +249,6 @@ def read_pattern(path, inductance):
     port voltages give the first column of the nine-port's S-matrix: S11 is
     2 v1 - 1 and Sk1 is 2 vk.
     """
-    from measure.files import read_complex_wrdata
-
     frequency, values = read_complex_wrdata(path, vectors=len(PORT_NODES) + 2 * len(CHANNELS))
     ports = values[:len(PORT_NODES)]
     s11 = 2 * ports[0] - 1

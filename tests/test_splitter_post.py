@@ -7,7 +7,9 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
+from measure import MeasureError
 from measure.post import run as run_post
+from measure.splitter import splitter_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 spec = importlib.util.spec_from_file_location("splitter_post", ROOT / "benches" / "tile" / "splitter_post.py")
@@ -106,7 +108,7 @@ def test_made_up_splitter(run_folder, run):
 def test_isolation_takes_the_weaker_direction(frequency):
     s = made_up(frequency)
     s[:, 3, 1] = 10 ** (-18 / 20)
-    figures, labels = splitter_post.splitter_figures(frequency, s)
+    figures, labels = splitter_figures(frequency, s)
     assert figures["isolation_min_db"] == pytest.approx(18)
     assert labels["isolation_min_db"].startswith("outputs 0 and 2")
 
@@ -117,7 +119,7 @@ def test_phase_spread_wraps(frequency):
     turn = np.exp(1j * np.radians(179.5)) / np.exp(1j * np.angle(s[:, 1, 0]))
     for k in range(4):
         s[:, k + 1, 0] *= turn * (np.exp(1j * np.radians(1.0)) if k == 3 else 1)
-    figures, _ = splitter_post.splitter_figures(frequency, s)
+    figures, _ = splitter_figures(frequency, s)
     assert figures["balance_deg"] == pytest.approx(2.5, abs=1e-6)
 
 
@@ -163,5 +165,5 @@ def test_a_sweep_short_of_the_band_fails(tmp_path, run):
 def test_a_dead_output_fails(frequency):
     s = made_up(frequency)
     s[:, 4, 0] = 0
-    with pytest.raises(splitter_post.MeasureError, match="output 3"):
-        splitter_post.splitter_figures(frequency, s)
+    with pytest.raises(MeasureError, match="output 3"):
+        splitter_figures(frequency, s)
