@@ -148,14 +148,14 @@ The tile's rows are in the same configuration and the same table, the project's 
 
 The write bench (doc/notes/tile_write.md) enables all four channels with one broadcast, fills the shadows with single writes, and reads two updates at the rated carrier: one that moves all four channels (to states 1, 2, 3 and 1) and one that moves channels 1 to 3 to state 0 while channel 0 holds, after a write to channel 0 of another tile. Every one of the 7 channel and state pairs reached its step at every corner, within 9.2 degrees at worst (channel 2 at ff_cold, 99.2 degrees for a 90 degree step) against the 15 degrees that a target allows, and channel 0's change across the second update, which is also the change that the write to the other tile causes, was 1.30 degrees at worst (ff_cold). The rated-carrier figures read channel 0 at its antenna against the tone at the tile input; the tone's source is set for -15 dBm available at each element after the splitter's and the feed line's 1.61 dB beyond division at tt.
 
-The write bench costs about 0.6 times the time points of the element's write bench at the same corner, but 4.75 to 6.50 times its CPU time, against the plan's five times (a tile time point costs about ten times an element's), so its CPU budget stands in signoff/pending as tile_bench_time:
+The write bench costs about 0.6 times the time points of the element's write bench at the same corner, but 4.75 to 6.50 times its CPU time, against the plan's five times (a tile time point costs about ten times an element's), so its CPU budget stands in signoff/pending as tile_bench_time. The table is from the run of commit 01aedac; in the clean-clone CI run of commit 636cd05, on a more loaded machine, the same time points cost 5.65 to 8.05 times the element's write.
 
 | tile_write against the element's write bench | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
 | CPU time | 6.21 | 6.50 | 4.75 | 5.90 | 5.98 |
 | Time points | 0.58 | 0.60 | 0.51 | 0.59 | 0.59 |
 
-The tile's benches ran for 1,273 s in that run by doc/run_times.py, which takes each run's wall time for its CPU time (tile_write 982 s, tile_sparams 250 s, tile_power 39 s, splitter 2 s), about 23% of CI's 92 CPU-minutes.
+The tile's benches ran for 1,273 s in that run by doc/run_times.py, which takes each run's wall time for its CPU time (tile_write 982 s, tile_sparams 250 s, tile_power 39 s, splitter 2 s), about 23% of CI's 92 CPU-minutes. The run of commit 636cd05 gave identical tables for the element, the channel and the tile in 19 min 16 s and 118 CPU-minutes, of which the tile's benches ran for 1,806 s.
 
 ## Model
 

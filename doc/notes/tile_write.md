@@ -34,4 +34,4 @@ The plan budgets the write at five times the element's write bench at the same c
 | The same, 0.1 ns to each read | 17,453 | 159.8 | coupling 0.58 deg |
 | The element's write bench | 34,071 | 30.2 | |
 
-Nearly every time point of the tile lies in a burst or in the 0.25 ns after it, at about 0.1 ps a step. The bench keeps reltol 1e-3 and 0.15 ns to each read, because the two cheaper versions moved the figures by more than the differences they read, so its CPU time is about 5.7 times the element's write and its time points about 0.6 times. The budget stands unmet in signoff/pending (tile_bench_time), and doc/bench_budget.py prints both ratios of every corner in each CI run. In the clean-clone CI run of commit 01aedac they were 4.75 (ss_hot) to 6.50 (ss_cold) by CPU time and 0.51 to 0.60 by time points.
+Nearly every time point of the tile lies in a burst or in the 0.25 ns after it, at about 0.1 ps a step. The bench keeps reltol 1e-3 and 0.15 ns to each read, because the two cheaper versions moved the figures by more than the differences they read, so its CPU time is about 5.7 times the element's write and its time points about 0.6 times. The budget stands unmet in signoff/pending (tile_bench_time), and doc/bench_budget.py prints both ratios of every corner in each CI run. In the clean-clone CI run of commit 01aedac they were 4.75 (ss_hot) to 6.50 (ss_cold) by CPU time and 0.51 to 0.60 by time points, and in that of commit 636cd05, on a more loaded machine, 5.65 to 8.05 by CPU time with the same time points.
