@@ -8,7 +8,7 @@ cases came from a second reading of the plan (S1, S2), five from a review of the
 element as built on the schematic (E1 to E5), four from a review of the drawn core and of
 CI's run time (C1 to C4), and three from a review of the repaired core (C5 to C7). They are
 entered at the end of the table. The plan of the channel and tile was reviewed in the same way
-before any of it was designed (T1 to T5).
+before any of it was designed (T1 to T5). One case came from a reading of the datasheet (D1).
 
 The last column names the test or run that covers each case. A run that exists now is named by
 its bench in ``signoff/orastep.toml``, or for the channel and tile in ``signoff/orastep_tile.toml``; one
@@ -173,8 +173,8 @@ that comes with later work says so.
      - A write whose load never happens, or lands one clock late, read as settled, because the
        phase 1 ns after the load was compared with the phase 3 ns after it.
      - moderate
-     - ``settle_error_deg`` compares the phase 1 ns after the load with the new state's settled
-       phase, which is used only where it lies within 15 degrees of the expected step, and
+     - ``settle_error_deg`` compares the phase 1 ns after the load with the new state's phase
+       3 ns after it, which is used only where it lies within 15 degrees of the expected step, and
        otherwise with the expected phase itself.
      - ``write`` at every corner, and tests of the write measurement with records whose state-1
        and state-3 loads never happen.
@@ -333,3 +333,9 @@ that comes with later work says so.
        ``tile_coupling_rated_gain`` (the same at the rated carrier, from the write bench's update
        that moves three channels while channel 0 holds) 1.30 deg (ff_cold) and 0.042 dB (ss_hot) at worst; ``splitter_isolation``
        23.6 dB at worst (ss_hot). All are met.
+   * - D1
+     - The datasheet's 1 ns phase row read as against the final phase, which drifts after 3 ns,
+       and said nothing of writes that enable the element.
+     - moderate
+     - Both are stated.
+     - Datasheet: Control register, Electrical characteristics.

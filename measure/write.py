@@ -106,8 +106,8 @@ def write_report(time, traces, cpu_s):
     def phase(start):
         return relative_phase(time, output, tone, CARRIER_HZ, start)
 
-    # settling of the four state loads against the new state's phase
-    # a settled phase more than 15 degrees off its step from state 0 is not trusted, and the
+    # settling of the four state loads against the new state's phase, read 3 ns after the load;
+    # a phase there more than 15 degrees off its step from state 0 is not trusted, and the
     # step itself is the target instead, so that a missed or late load reads as the whole step
     first_state = phase(loads[FIRST_STATE_EDGE] - BEFORE)
     settled = {}

@@ -82,6 +82,8 @@ The table is spec/table.md of `signoff run signoff/orastep.toml` as .ci/run ran 
 | Largest HBT collector-emitter voltage at the high supply and 85 C with the reference current 15% low and 15% high | at most 1.5 | 1.4721 | V | ff_hot iref_scale=1.15 temp=85 vdd=2.625 | 1.3986 | 1.4721 | met on the schematic |
 | Input 1 dB compression point at 110 GHz | at least -15 | -30.18 | dBm | ff_cold | -30.18 | -11.59 | missed on the schematic |
 
+What the row of the output phase 1 ns after a load takes as the new state's phase is given below the table of the datasheet's section Electrical characteristics.
+
 The input compression row is out of reach with this architecture: the gain at 110 GHz spreads by about 23 dB from ss_hot to ff_cold, and the output compresses near -4 dBm, so the input 1 dB point reads -30.2 dBm at ff_cold and -11.6 dBm at ss_hot. Three attempts are recorded in doc/notes/compression and analysed in doc/notes/input_compression.md, and the row stands in signoff/pending.
 
 ### Channel

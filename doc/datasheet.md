@@ -59,6 +59,8 @@ A word is loaded on the rising clock edge at which strobe is high and addr equal
 
 Asserting rst_n clears phase and enable at once, so the element sits disabled after power-up and until its first write. The release passes a two-stage synchroniser, so the register leaves reset on the second rising edge after rst_n rises and takes its first write on the third.
 
+A write that enables the element, with or without a new phase word, starts its bias, so 1 ns after it the output phase is not within 10 degrees of its state at every corner, nor has the output amplitude reached its final value. The row of the output phase 1 ns after a load, in the Electrical characteristics, covers loads made while the element is enabled, and the write bench reads its first state 39 ns after the enabling write.
+
 ## Operating conditions
 
 | Parameter | Min | Typ | Max | Unit |
@@ -119,6 +121,8 @@ Printed by doc/characteristics.py (`make tables`) from the reference run, which 
 | Input 1 dB compression point at 110 GHz | at least -15 | -30.18 | dBm | ff_cold | schematic, core extracted | missed on the schematic |
 
 Source names what was simulated. "Schematic, core extracted" is the element with the differential buffer and the Gilbert cell extracted from their layouts (capacitance only), and every other block as its hand-written schematic with estimated wire loads. The Status column is signoff's own, and its "on the schematic" covers the netlists of the element's configuration, in which the two drawn cells are their extracted layouts. The logic and flow rows have no analog corner and are printed at tt. The mismatch rows run 20 fixed seeds at tt. Stretch rows are printed and gate nothing.
+
+The row of the output phase 1 ns after a load takes the new state's phase 3 ns after the load as its reference. The phase still drifts slowly after that, so the error 1 ns after a load against the state's final phase is larger than the row's figure.
 
 With enable low the element still draws a standby current in every stage, so that no stack's middle node floats up. The power bench's second transient gives 37.1 mW at tt, and 35.8 to 40.9 mW over the five corners, in the reference run (standby_mw, printed without a row). About 2 mW of it is the bias cell's hold switch, which keeps the helper's current up while the element is disabled.
 

@@ -1,6 +1,6 @@
 # Settling of the write bench
 
-settle_error_deg is the worst, over the four state loads of the write bench (85, 105, 125 and 145 ns), of the output phase 1 ns after the load against the phase of the new state. The phase of the new state is the settled phase 3 ns after the load when that phase lies within 15 degrees of its expected step from state 0, which is k x 90 degrees for state k. Otherwise the expected phase itself is the target, and the post prints a line that names the load. State 0 is read 1 ns before the state-1 load, 39 ns after the enable write, where the bias has settled and no later load can move it. states_ok, foreign_change_deg and driver_delay_ns are measured as before.
+settle_error_deg is the worst, over the four state loads of the write bench (85, 105, 125 and 145 ns), of the output phase 1 ns after the load against the phase of the new state. The phase of the new state is the phase 3 ns after the load when that phase lies within 15 degrees of its expected step from state 0, which is k x 90 degrees for state k. Otherwise the expected phase itself is the target, and the post prints a line that names the load. State 0 is read 1 ns before the state-1 load, 39 ns after the enable write, where the bias has settled and no later load can move it. states_ok, foreign_change_deg and driver_delay_ns are measured as before.
 
 ## Cause
 
